@@ -1,0 +1,62 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CONFIG := signoff/noaquad.toml
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+TYPICAL := gain detect linearity power stability startup
+RECORDS := doc/runs
+
+.PHONY: all netlist typ test signoff source-cm offset-corners gain-change clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $(notdir $<) \
+	  > $(CURDIR)/build/xschem/$*.log 2>&1
+	@if grep -qiE 'error|not found' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# the whole chain at the typical corner, one bench at a time
+typ: netlist
+	@for bench in $(TYPICAL); do \
+	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
+	done
+
+test:
+	tclsh tests/measure_test.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# slow corner with the source common mode at 0.38 V
+source-cm: netlist
+	@mkdir -p $(RECORDS)
+	@for bench in gain linearity detect; do \
+	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at srccm=0.38 || exit 1; \
+	done > $(RECORDS)/source-cm.log 2>&1; status=$$?; cat $(RECORDS)/source-cm.log; exit $$status
+
+# offset over mismatch at the slow and fast corners, recorded and not gated
+offset-corners: netlist
+	@mkdir -p $(RECORDS)
+	@for corner in slow fast; do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 || exit 1; \
+	done > $(RECORDS)/offset-corners.log 2>&1; status=$$?; cat $(RECORDS)/offset-corners.log; exit $$status
+
+# gain-code changes at slow and fast: the new shunt must lead the new tap,
+# and the old tap must lead the old shunt
+gain-change: netlist
+	@mkdir -p $(RECORDS)
+	@for corner in slow fast; do \
+	  signoff sim benches/records.toml gain_change --corner $$corner --samples 0 || exit 1; \
+	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
+
+clean:
+	rm -rf build

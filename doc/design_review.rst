@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and
+calculation only. Every finding is listed below with the case that fails, its
+severity, the fix taken and the bench, row or run that covers it. A second
+reading of the plan added cases R1 to R3 after the first cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Slow corner (ss, 1.08 V, -40 C): a short PMOS pair needs about 0.68 V
+       of source-gate voltage, so a tail at a 0.35 V input keeps 0.05 V and
+       falls into triode.
+     - serious
+     - Long PMOS pairs (L of 0.5 um or more) in weak inversion with
+       single-device tails in both OTAs and both CMFBs. vcm is made by bias
+       to 0.35 V within 20 mV at every corner.
+     - Rows gain_step, linearity and detect at slow; ``make source-cm``
+       (slow, source common mode 0.38 V), recorded in doc/runs/source-cm.log.
+   * - DR2
+     - The pole of Rf/9 with the OTA input capacitance sits too close to the
+       11 MHz crossover at 18 dB.
+     - serious
+     - ota_if input capacitance held below 0.4 pF with Ru = 10 kohm.
+     - Row if_margin (worst code) at every corner.
+   * - DR3
+     - At a quadrature input the mixer output jumps by 2A at every LO edge,
+       so ripple exceeds 5 mV and a single sampled pin misses settling.
+     - serious
+     - G lowered to 1. The settling and detect_typ benches average the pins
+       over whole LO cycles. No passive pole at R1, because the lowpass stays
+       first order.
+     - Stretch row ripple (I and Q mode, in phase and in quadrature); row
+       settling with the input at 0 and at 45 degrees, at every corner.
+   * - DR4
+     - Gains that leave out the 1 kohm source are 10% high.
+     - minor
+     - Ru = Rin + 1 kohm, shunts sized with Rin + 1 kohm, K = 5.09 V/V.
+     - Rows gain_step and detect.
+   * - DR5
+     - ota_if's load changes 8:1 with the gain code, which moves the 18 dB
+       step by up to 0.17 dB.
+     - minor
+     - ota_if open-loop gain of at least 50 dB into 10 kohm.
+     - Row gain_step at every corner; the stability bench prints
+       if_open_loop_db.
+   * - DR6
+     - A model that takes the signed lowpass gain but an unsigned IF gain
+       predicts -FS where the transistors give +FS.
+     - minor
+     - The straight mixer pair closes while the selected LO is high. g and G
+       are signed in every deck, and Q mode reads sin(phi - theta).
+     - Row detect, whose joint fit takes one positive amplitude for both
+       modes; the model bench once built.
+   * - DR7
+     - The mixer's PMOS halves are off at 0.35 V, so they cancel no charge.
+     - minor
+     - No charge cancellation is claimed from them.
+     - Row offset.
+   * - DR8
+     - White noise times a square LO keeps its density while the signal
+       falls by 2/pi, so the folded IF term is larger than first budgeted.
+     - minor
+     - Noise budgeted at the fast corner with the pi/2 factor.
+     - Stretch row noise at every corner.
+   * - DR9
+     - Ladder unit area for ratio accuracy adds parasitic capacitance and
+       phase lead.
+     - minor
+     - Phase budget split 1.7 deg to parasitics, ratio share 0.03 dB.
+     - Rows phase_spread and gain_step at every corner.
+   * - DR10
+     - The kit draws length and width mismatch once per instance, whatever
+       its m.
+     - minor
+     - ota_lp's pair and loads are separate instances with L of 0.5 um or
+       more.
+     - Row offset (30 samples at typ).
+   * - DR11
+     - Whole-chain transients cost about 0.75 s of CPU per simulated
+       microsecond.
+     - minor
+     - Short transients where the method allows, one thread a run, CPU time
+       of each bench recorded.
+     - The CI log.
+   * - DR12
+     - A tap that closes before its shunt opens the loop toward a feedback
+       factor of 0.52.
+     - minor
+     - The decoder closes the new shunt before the new tap and opens the old
+       tap before the old shunt.
+     - ``make gain-change`` at slow and fast.
+   * - DR13
+     - The offset row samples at typ only, while the pair's gm falls at 85 C.
+     - minor
+     - A recorded mismatch run at slow and fast, not a gate.
+     - ``make offset-corners``, recorded in doc/runs/offset-corners.log.
+   * - DR14
+     - Test mode: an injection that follows vdd, an input short that loads
+       vcm, a stopped LO that reads as valid, a short settle count, a slow
+       I/Q change.
+     - minor
+     - Carried into the test-mode and sequencer descriptions.
+     - Test-mode and sequencer benches, not built yet (signoff/pending).
+   * - R1
+     - Slow, 1.08 V, 0 dB: while vdd is low the PMOS pairs are off, the
+       second-stage loads pull the outputs to vdd and equal feedback
+       resistors hold the inputs where the pairs stay off. A settling time
+       measured against the output's own final value passes a latched part.
+     - serious
+     - The CMFB pulls the outputs down while the input pair is off. The
+       startup bench runs at 0 dB and at 18 dB and counts an output common
+       mode that ends more than 20 mV from vcm as never settled.
+     - Row startup at every corner.
+   * - R2
+     - lo_i stuck, lo_q running: the offset read, the I injection and the Q
+       injection all read plausible values, so a dead LO passes.
+     - serious
+     - The test mode adds a fixed 20 mV DC injection read with iq at 0 and
+       at 1, and iq is defined for every step.
+     - Test-mode bench, not built yet (signoff/pending).
+   * - R3
+     - A fitted cosine absorbs an inverted or late Q path as a phase of its
+       own.
+     - serious
+     - The detect bench fits one positive amplitude and one phase to both
+       modes together, cos for I and sin for Q, and counts a fitted phase
+       beyond 90 deg as a sign error. The model comparison is to run in both
+       modes.
+     - Row detect; tests/measure_test.tcl (inverted and 3.6 deg late Q
+       cases).

@@ -1,0 +1,13 @@
+* noaquad: IF amplifier, passive mixer and lowpass
+.subckt noaquad vdd vss inp inn lo_i lo_q iq g1 g0 iref outp outn vcm
+xbias vdd vss iref vcm ib_if ib_lp bias
+xif vdd vss inp inn ifp ifn g1 g0 vcm ib_if ifamp
+xlo vdd vss lo_i lo_q iq lo lob lodrv
+xmix vdd vss ifp ifn mxp mxn lo lob mixer
+
+* mixer outputs to the lowpass inputs
+xcwmp mxp vss cparasitic c=15f
+xcwmn mxn vss cparasitic c=15f
+
+xlp vdd vss mxp mxn outp outn vcm ib_lp lpf
+.ends noaquad
