@@ -27,12 +27,35 @@ sg13_lv_pmos, rppd, rhigh, cap_cmim).
 
 ## Results
 
-Figures from the schematic (estimated wire loads, no layout yet), made by
-`signoff run signoff/noaquad.toml` in CI, the run whose last lines are in the
-CI log. Corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C,
+The figures come from the schematic (estimated wire loads, no layout yet), in
+one `signoff run signoff/noaquad.toml` of this tree, whose verdict was
+SIGNOFF OPEN with every built row met. CI reruns the same command on every
+landing. Corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.08 V, −40 °C,
 resistors and capacitors worst case) and fast (ff, 1.32 V, 85 °C, best case).
 
-RESULTS_TABLE
+| figure | limit | typ | slow | fast | source |
+|---|---|---|---|---|---|
+| input-referred offset at 18 dB, mean ± 3σ of 30 samples (mV) | ±3 | −0.79 to +0.91 | | | schematic |
+| gain step error, worst step (dB) | 0.5 | 0.083 | 0.057 | 0.128 | schematic |
+| phase spread at 1 MHz over the four steps (deg) | 5 | 0.40 | 0.16 | 0.69 | schematic |
+| nonlinearity, 2 to 40 mV at 18 dB (% FS) | 1 | 0.006 | 0.008 | 0.019 | schematic |
+| settling error 150 us after a 20 to 40 mV step (%) | 1 | 0.34 | 0.47 | 0.37 | schematic |
+| power at full scale (mW) | 1.6 | 0.74 | | | schematic |
+| detect, worst residual of the joint I/Q cosine fit (% FS) | 1 | 0.013 | 0.009 | 0.040 | schematic |
+| detect_typ, settled pins against the mixer average (% FS) | 1 | 0.23 | | | schematic |
+| IF loop phase margin, worst code (deg) | ≥ 45 | 60.8 | 57.2 | 62.8 | schematic |
+| IF common-mode loop phase margin (deg) | ≥ 45 | 90.7 | 93.6 | 87.2 | schematic |
+| lowpass loop phase margin (deg) | ≥ 45 | 76.1 | 83.7 | 69.6 | schematic |
+| lowpass common-mode loop phase margin (deg) | ≥ 45 | 107 | 104 | 112 | schematic |
+| start-up, common modes settled after the ramp (us) | 20 | 0.39 | 0.82 | 0.34 | schematic |
+| input-referred noise in the filter band, stretch (uVrms) | 15 | 12.1 | 9.9 | 14.4 | schematic, estimate |
+| 1 and 2 MHz ripple at 40 mV, stretch (mV p-p) | 5 | 3.36 | 2.05 | **5.81** (missed) | schematic |
+
+The offset row asks for the extracted core, and the ripple row too. Both are
+judged on the schematic until the core is drawn. The noise figure is an
+estimate from .noise with the LO static: the IF amplifier's baseband share is
+taken out and its density at the LO's odd harmonics is folded back in, and the
+source resistors' noise is counted.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
