@@ -1,4 +1,4 @@
-noaquad stability: IF and lowpass loop gains, broken at the OTA probes
+noaquad stability: IF and lowpass loop gains, broken at the OTA probes, through the parents
 .include $ROOT/spice/ifamp.spice
 .include $ROOT/spice/lpf.spice
 .param code1=0 code0=0
@@ -17,15 +17,15 @@ vg1 g1 0 dc {code1*vdd}
 vg0 g0 0 dc {code0*vdd}
 xif vdd 0 inp inn ifp ifn g1 g0 vcm ib_if ifamp
 
-* mixer gates and wiring on the IF outputs
-xcmp ifp 0 cparasitic c=100f
-xcmn ifn 0 cparasitic c=100f
-
-* lowpass, driven through the mixer's 5 kohm
-vmp msrcp 0 dc 0.35
-vmn msrcn 0 dc 0.35
-xrmp msrcp mxp 0 rppd w=1u l=19.1u b=0 m=1
-xrmn msrcn mxn 0 rppd w=1u l=19.1u b=0 m=1
+* mixer and LO driver between the amplifiers, lo_i held high so the
+* straight pair connects ifp to mxp
+vloi lo_i 0 dc {vdd}
+vloq lo_q 0 dc 0
+viq iq 0 dc 0
+xlo vdd 0 lo_i lo_q iq lo lob lodrv
+xmix vdd 0 ifp ifn mxp mxn lo lob mixer
+xcwmp mxp 0 cparasitic c=15f
+xcwmn mxn 0 cparasitic c=15f
 xlp vdd 0 mxp mxn outp outn vcm ib_lp lpf
 
 * output load
