@@ -21,8 +21,12 @@ reading of the plan added cases R1 to R3 after the first cut was built.
        falls into triode.
      - serious
      - Long PMOS pairs (L of 0.5 um or more) in weak inversion with
-       single-device tails in both OTAs and both CMFBs. vcm is made by bias
-       to 0.35 V within 20 mV at every corner.
+       single-device tails in both OTAs and both CMFBs. bias makes vcm from
+       a current through rppd plus a weak-inversion gate-source difference
+       that falls at slow and rises at fast (0.349, 0.350 and 0.347 V at
+       typ, slow and fast). The cancellation pairs cold with high resistance,
+       as the corners do, so tt at -40 C reads 0.329 V and ss at 85 C
+       0.389 V.
      - Rows gain_step, linearity and detect at slow; ``make source-cm``
        (slow, source common mode 0.38 V), recorded in doc/runs/source-cm.log.
    * - DR2
