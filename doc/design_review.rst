@@ -23,7 +23,8 @@ reading of the plan added cases R1 to R3 after the first cut was built.
      - Long PMOS pairs (L of 0.5 um or more) in weak inversion with
        single-device tails in both OTAs and both CMFBs. bias makes vcm from
        a current through rppd plus a weak-inversion gate-source difference
-       that falls at slow and rises at fast (0.349, 0.350 and 0.347 V at
+       that falls at slow and rises at fast (bias operating point on the
+       schematic, cell-level deck: 0.349, 0.350 and 0.347 V at
        typ, slow and fast). The cancellation pairs cold with high resistance,
        as the corners do, so tt at -40 C reads 0.329 V and ss at 85 C
        0.389 V.
