@@ -23,11 +23,11 @@ reading of the plan added cases R1 to R3 after the first cut was built.
      - Long PMOS pairs (L of 0.5 um or more) in weak inversion with
        single-device tails in both OTAs and both CMFBs. bias makes vcm from
        a current through rppd plus a weak-inversion gate-source difference
-       that falls at slow and rises at fast (bias operating point on the
-       schematic, cell-level deck: 0.349, 0.350 and 0.347 V at
-       typ, slow and fast). The cancellation pairs cold with high resistance,
-       as the corners do, so tt at -40 C reads 0.329 V and ss at 85 C
-       0.389 V.
+       that falls at slow and rises at fast. The startup bench prints it
+       (startup_code0_vcm_v, schematic): 0.349, 0.350 and 0.347 V at typ,
+       slow and fast. The cancellation pairs cold with high resistance, as
+       the corners do, so a cell-level run of bias at tt and -40 C read
+       0.329 V and at ss and 85 C 0.389 V.
      - Rows gain_step, linearity and detect at slow; ``make source-cm``
        (slow, source common mode 0.38 V), recorded in doc/runs/source-cm.log.
    * - DR2

@@ -13,6 +13,7 @@ set worst 0.0
 foreach code {0 3} {
     set rows [measure::read_table [file join $env(SIGNOFF_DIR) startup_$code.txt] 4]
     set reference [dict get [measure::settle_time [measure::moving_average [lmap row $rows {list [lindex $row 0] [lindex $row 3]}] $period] $ramp_end $tolerance $window] final]
+    puts "startup_code${code}_vcm_v = [format %.4f $reference]"
     foreach column {1 2} name {ifamp lpf} {
         set result [measure::settle_time [measure::moving_average [lmap row $rows {list [lindex $row 0] [lindex $row $column]}] $period] $ramp_end $tolerance $window]
         set settle [dict get $result settle]
