@@ -43,9 +43,9 @@ resistors and capacitors worst case) and fast (ff, 1.32 V, 85 °C, best case).
 | power at full scale (mW) | 1.6 | 0.74 | | | schematic |
 | detect, worst residual of the joint I/Q cosine fit (% FS) | 1 | 0.013 | 0.009 | 0.040 | schematic |
 | detect_typ, settled pins against the mixer average (% FS) | 1 | 0.23 | | | schematic |
-| IF loop phase margin, worst code (deg) | ≥ 45 | 60.8 | 57.2 | 62.8 | schematic |
-| IF common-mode loop phase margin (deg) | ≥ 45 | 90.7 | 93.6 | 87.2 | schematic |
-| lowpass loop phase margin (deg) | ≥ 45 | 76.1 | 83.7 | 69.6 | schematic |
+| IF loop phase margin, worst code (deg) | ≥ 45 | 60.3 | 56.9 | 62.0 | schematic |
+| IF common-mode loop phase margin (deg) | ≥ 45 | 90.5 | 93.5 | 87.0 | schematic |
+| lowpass loop phase margin (deg) | ≥ 45 | 76.1 | 83.6 | 69.6 | schematic |
 | lowpass common-mode loop phase margin (deg) | ≥ 45 | 107 | 104 | 112 | schematic |
 | start-up, common modes settled after the ramp (us) | 20 | 0.39 | 0.82 | 0.34 | schematic |
 | input-referred noise in the filter band, stretch (uVrms) | 15 | 12.1 | 9.9 | 14.4 | schematic, estimate |
