@@ -3,6 +3,7 @@ noaquad detect_typ: settled pins against the mixer average times the lowpass DC 
 .include $ROOT/spice/lpf.spice
 .include $ROOT/spice/noaquad.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/lowpass_dc.spice
 .param amp=40m phi=45 dcin=0 srccm=0.35 code1=1 code0=1 iqsel=0 fif=1meg
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
@@ -10,27 +11,6 @@ noaquad detect_typ: settled pins against the mixer average times the lowpass DC 
 .control
 set num_threads=1
 
-* lowpass DC transfer from two operating points, LO static
-alterparam amp=0
-alterparam dcin=2m
-reset
-op
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let out = v(outp) - v(outn)
-set mix_a = "$&mix"
-set out_a = "$&out"
-alterparam dcin=-2m
-reset
-op
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let out = v(outp) - v(outn)
-let gain_lp = (out - $out_a) / (mix - $mix_a)
-let out_zero = out - gain_lp * mix
-let chain_dc = (out - $out_a) / (-4m)
-set gain_lp = "$&gain_lp"
-set out_zero = "$&out_zero"
-set chain_dc = "$&chain_dc"
-alterparam dcin=0
 alterparam amp=40m
 reset
 

@@ -3,33 +3,13 @@ noaquad linearity: DC output against amplitude, 2 to 40 mV at 18 dB
 .include $ROOT/spice/lpf.spice
 .include $ROOT/spice/noaquad.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/lowpass_dc.spice
 .param amp=40m phi=0 dcin=0 srccm=0.35 code1=1 code0=1 iqsel=0 fif=1meg
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
 .control
 set num_threads=1
-
-* lowpass DC transfer from two operating points, LO static
-alterparam amp=0
-alterparam dcin=2m
-reset
-op
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let out = v(outp) - v(outn)
-set mix_a = "$&mix"
-set out_a = "$&out"
-alterparam dcin=-2m
-reset
-op
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let out = v(outp) - v(outn)
-let gain_lp = (out - $out_a) / (mix - $mix_a)
-let out_zero = out - gain_lp * mix
-set gain_lp = "$&gain_lp"
-set out_zero = "$&out_zero"
-alterparam dcin=0
-alterparam amp=40m
 
 * output from the mixer average over whole LO cycles
 echo "# amplitude_v vout" > linearity_points.txt

@@ -3,6 +3,7 @@ noaquad settling: 20 to 40 mV amplitude step at 18 dB, input at 0 and at 45 degr
 .include $ROOT/spice/lpf.spice
 .include $ROOT/spice/noaquad.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/lowpass_dc.spice
 .param amp=20m phi=0 dcin=0 srccm=0.35 code1=1 code0=1 iqsel=0 fif=1meg
 .param rampfrom=1 tramp=1n stepamp=20m tstep=5u
 .param next1=0 next0=0 tcode=1
@@ -16,27 +17,6 @@ noaquad settling: 20 to 40 mV amplitude step at 18 dB, input at 0 and at 45 degr
 .control
 set num_threads=1
 
-* lowpass DC transfer from two operating points, LO static
-alterparam amp=0
-alterparam dcin=2m
-reset
-op
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let out = v(outp) - v(outn)
-set mix_a = "$&mix"
-set out_a = "$&out"
-alterparam dcin=-2m
-reset
-op
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let out = v(outp) - v(outn)
-let gain_lp = (out - $out_a) / (mix - $mix_a)
-let out_zero = out - gain_lp * mix
-let chain_dc = (out - $out_a) / (-4m)
-set gain_lp = "$&gain_lp"
-set out_zero = "$&out_zero"
-set chain_dc = "$&chain_dc"
-alterparam dcin=0
 alterparam amp=20m
 let common = (v(outp) + v(outn)) / 2
 set common = "$&common"

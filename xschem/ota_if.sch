@@ -69,7 +69,7 @@ C {lab_pin.sym} 820 450 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/rhigh.sym} 500 550 0 0 {name=R3 w=0.5e-6 l=147e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 520 0 1 {name=l37 lab=ap}
 C {lab_pin.sym} 500 580 0 1 {name=l38 lab=cmx}
-T {about 470k, senses the first-stage common mode} 530 540 0 0 0.2 0.2 {}
+T {about 435k, senses the first-stage common mode} 530 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 700 0 0 {name=R4 w=0.5e-6 l=147e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 670 0 1 {name=l39 lab=an}
 C {lab_pin.sym} 500 730 0 1 {name=l40 lab=cmx}
@@ -122,7 +122,7 @@ T {common-mode feedback} 1760 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 -250 0 0 {name=RSP w=0.5e-6 l=110e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -280 0 1 {name=l69 lab=outp}
 C {lab_pin.sym} 1800 -220 0 1 {name=l70 lab=cms}
-T {sense resistors, about 350k} 1830 -260 0 0 0.2 0.2 {}
+T {sense resistors, about 325k} 1830 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RSN w=0.5e-6 l=110e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l71 lab=outn}
 C {lab_pin.sym} 1800 -70 0 1 {name=l72 lab=cms}

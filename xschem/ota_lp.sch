@@ -58,7 +58,7 @@ C {lab_pin.sym} 520 350 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/rhigh.sym} 500 550 0 0 {name=R3 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 520 0 1 {name=l29 lab=ap}
 C {lab_pin.sym} 500 580 0 1 {name=l30 lab=cmx}
-T {about 490k, senses the first-stage common mode} 530 540 0 0 0.2 0.2 {}
+T {about 445k, senses the first-stage common mode} 530 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 700 0 0 {name=R4 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 670 0 1 {name=l31 lab=an}
 C {lab_pin.sym} 500 730 0 1 {name=l32 lab=cmx}
@@ -111,7 +111,7 @@ T {common-mode feedback} 1760 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 -250 0 0 {name=RSP w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -280 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 1800 -220 0 1 {name=l62 lab=cms}
-T {sense resistors, about 1 Mohm} 1830 -260 0 0 0.2 0.2 {}
+T {sense resistors, about 890k} 1830 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RSN w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 1800 -70 0 1 {name=l64 lab=cms}
