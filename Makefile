@@ -8,12 +8,26 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 TYPICAL := gain detect linearity power stability startup
 RECORDS := doc/runs
+LAYOUTS := ota_lp mixer
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist typ test signoff source-cm offset-corners gain-change clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+# each cell is drawn in a folder of its own, because Magic picks up any old
+# .mag of the same name and draws on top of it
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  < /dev/null > $(CURDIR)/build/layout/$*.log 2>&1
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
+	@mv build/layout/$*/$*.gds $@
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
