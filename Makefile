@@ -11,7 +11,7 @@ RECORDS := doc/runs
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change headroom clean
 
 all: netlist layout
 
@@ -71,6 +71,13 @@ gain-change: netlist
 	@for corner in slow fast; do \
 	  signoff sim benches/records.toml gain_change --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
+
+# output-stage vds - vdsat of both OTAs at full scale, every corner
+headroom: netlist
+	@mkdir -p $(RECORDS)
+	@for corner in typ slow fast; do \
+	  signoff sim benches/records.toml headroom --corner $$corner --samples 0 || exit 1; \
+	done > $(RECORDS)/headroom.log 2>&1; status=$$?; cat $(RECORDS)/headroom.log; exit $$status
 
 clean:
 	rm -rf build

@@ -44,13 +44,13 @@ C {lab_pin.sym} 480 -50 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 520 -80 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 520 -50 0 1 {name=l20 lab=tail}
 T {first-stage loads} 460 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M3 l=4.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M3 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l21 lab=ap}
 C {lab_pin.sym} 480 150 0 0 {name=l22 lab=cmx}
 C {lab_pin.sym} 520 180 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 520 150 0 1 {name=l24 lab=vss}
-T {load: 27 um2 and gm/Id near 9, own instances, sets the first-stage common mode} 550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=M4 l=4.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load: 54 um2, 3 um long for low flicker noise, W/L 6 so M5 stays near weak inversion; own instances, sets the first-stage common mode} 550 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=M4 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 320 0 1 {name=l25 lab=an}
 C {lab_pin.sym} 480 350 0 0 {name=l26 lab=cmx}
 C {lab_pin.sym} 520 380 0 1 {name=l27 lab=vss}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 1120 -20 0 1 {name=l41 lab=on}
 C {lab_pin.sym} 1080 -50 0 0 {name=l42 lab=ib}
 C {lab_pin.sym} 1120 -80 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1120 -50 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5 l=4.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 120 0 1 {name=l45 lab=op}
 C {lab_pin.sym} 1080 150 0 0 {name=l46 lab=ap}
 C {lab_pin.sym} 1120 180 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 150 0 1 {name=l48 lab=vss}
-T {5x load, 50 uA for the 5 pF load} 1150 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=M6 l=4.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.83x load at the same L and finger width, about 55 uA; W/L 29 keeps 70 mV above vdsat at full scale, fast} 1150 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=M6 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 320 0 1 {name=l49 lab=on}
 C {lab_pin.sym} 1080 350 0 0 {name=l50 lab=an}
 C {lab_pin.sym} 1120 380 0 1 {name=l51 lab=vss}
@@ -96,7 +96,7 @@ T {miller compensation} 1060 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 550 0 0 {name=RZP w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 520 0 1 {name=l53 lab=ap}
 C {lab_pin.sym} 1100 580 0 1 {name=l54 lab=zp}
-T {nulling resistor, about 1/gm5} 1130 540 0 0 0.2 0.2 {}
+T {nulling resistor, above 1/gm5 so the zero sits in the left half-plane} 1130 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=CCP model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 620 0 1 {name=l55 lab=zp}
 C {lab_pin.sym} 1100 680 0 1 {name=l56 lab=op}

@@ -1,0 +1,63 @@
+noaquad headroom: output-stage vds - vdsat of both OTAs at full scale, 18 dB
+.include $ROOT/spice/ifamp.spice
+.include $ROOT/spice/lpf.spice
+.include $ROOT/spice/noaquad.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/lowpass_dc.spice
+.param amp=40m phi=0 dcin=0 srccm=0.35 code1=1 code0=1 iqsel=0 fif=1meg
+.param rampfrom=1 tramp=1n stepamp=0 tstep=0
+.param next1=0 next0=0 tcode=1
+
+* lowpass started at its full-scale output so that ota_lp sits where it settles
+.param start_p=0.35 start_n=0.35 start_cm=0.35
+.ic v(outp)={start_p} v(outn)={start_n} v(xdut.xlp.sump)={start_cm} v(xdut.xlp.sumn)={start_cm}
+
+.control
+set num_threads=1
+let common = (v(outp) + v(outn)) / 2
+set common = "$&common"
+alterparam start_cm = $common
+alterparam amp=40m
+
+* lowest margin over two LO cycles at +FS (phi 0) and -FS (phi 180)
+set worst = 1e6
+foreach phase 0 180
+  let final = -2 / pi * $chain_dc * 40m * cos($phase * pi / 180)
+  let start_p = $common + final / 2
+  let start_n = $common - final / 2
+  alterparam start_p = $&start_p
+  alterparam start_n = $&start_n
+  alterparam phi=$phase
+  reset
+  save v(outp) v(outn) v(xdut.ifp) v(xdut.ifn) v(vcm)
+  foreach block if lp
+    foreach device m5 m6 m9 m10
+      save @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vds]
+      save @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vdss]
+    end
+  end
+  tran 10n 6u 0 20n
+
+  let if_cm = (v(xdut.ifp) + v(xdut.ifn)) / 2 - v(vcm)
+  let lp_cm = (v(outp) + v(outn)) / 2 - v(vcm)
+  meas tran if_cm_offset avg if_cm from=4u to=6u
+  meas tran lp_cm_offset avg lp_cm from=4u to=6u
+  let if_cm_mv = 1000 * if_cm_offset
+  let lp_cm_mv = 1000 * lp_cm_offset
+  echo "if_cm_offset_{$phase}deg_mv = $&if_cm_mv"
+  echo "lp_cm_offset_{$phase}deg_mv = $&lp_cm_mv"
+
+  foreach block if lp
+    foreach device m5 m6 m9 m10
+      let margin = 1000 * (@n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vds] - @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vdss])
+      meas tran lowest min margin from=4u to=6u
+      echo "{$block}_{$device}_{$phase}deg_mv = $&lowest"
+      if lowest < $worst
+        set worst = "$&lowest"
+      end
+    end
+  end
+end
+echo "worst_mv = $worst"
+.endc
+.end
