@@ -82,24 +82,24 @@ C {lab_pin.sym} 800 770 0 1 {name=l43 lab=an}
 C {lab_pin.sym} 800 830 0 1 {name=l44 lab=cmx}
 T {second stage} 1060 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M7 l=0.5u w=248u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -220 0 1 {name=l45 lab=op}
+C {lab_pin.sym} 1120 -220 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 1080 -250 0 0 {name=l46 lab=ib}
 C {lab_pin.sym} 1120 -280 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1120 -250 0 1 {name=l48 lab=vdd}
 T {second-stage source, 160 uA} 1150 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -50 0 0 {name=M8 l=0.5u w=248u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -20 0 1 {name=l49 lab=on}
+C {lab_pin.sym} 1120 -20 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 1080 -50 0 0 {name=l50 lab=ib}
 C {lab_pin.sym} 1120 -80 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1120 -50 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5 l=1.5u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 120 0 1 {name=l53 lab=op}
+C {lab_pin.sym} 1120 120 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 1080 150 0 0 {name=l54 lab=ap}
 C {lab_pin.sym} 1120 180 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1120 150 0 1 {name=l56 lab=vss}
 T {5x load, 125 uA for gain into 10k} 1150 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=M6 l=1.5u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 320 0 1 {name=l57 lab=on}
+C {lab_pin.sym} 1120 320 0 1 {name=l57 lab=outn}
 C {lab_pin.sym} 1080 350 0 0 {name=l58 lab=an}
 C {lab_pin.sym} 1120 380 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1120 350 0 1 {name=l60 lab=vss}
@@ -110,14 +110,14 @@ C {lab_pin.sym} 1100 580 0 1 {name=l62 lab=zp}
 T {nulling resistor, about 1/gm5} 1130 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=CCP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 620 0 1 {name=l63 lab=zp}
-C {lab_pin.sym} 1100 680 0 1 {name=l64 lab=op}
+C {lab_pin.sym} 1100 680 0 1 {name=l64 lab=outp}
 T {Miller cap, 0.2 pF} 1130 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 550 0 0 {name=RZN w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 520 0 1 {name=l65 lab=an}
 C {lab_pin.sym} 1400 580 0 1 {name=l66 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1400 650 0 0 {name=CCN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 620 0 1 {name=l67 lab=zn}
-C {lab_pin.sym} 1400 680 0 1 {name=l68 lab=on}
+C {lab_pin.sym} 1400 680 0 1 {name=l68 lab=outn}
 T {common-mode feedback} 1760 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 -250 0 0 {name=RSP w=0.5e-6 l=110e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -280 0 1 {name=l69 lab=outp}
@@ -158,23 +158,16 @@ C {lab_pin.sym} 1820 680 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1820 650 0 1 {name=l92 lab=vss}
 T {cmfb diode} 1850 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=M9 l=0.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 820 0 1 {name=l93 lab=op}
+C {lab_pin.sym} 1820 820 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 1780 850 0 0 {name=l94 lab=cmn}
 C {lab_pin.sym} 1820 880 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 850 0 1 {name=l96 lab=vss}
 T {cmfb sink: about 35 uA, up to 200 uA to pull the outputs down at start-up} 1850 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1050 0 0 {name=M10 l=0.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1020 0 1 {name=l97 lab=on}
+C {lab_pin.sym} 1820 1020 0 1 {name=l97 lab=outn}
 C {lab_pin.sym} 1780 1050 0 0 {name=l98 lab=cmn}
 C {lab_pin.sym} 1820 1080 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 1050 0 1 {name=l100 lab=vss}
-T {loop-break probes for the stability bench, the only ideal sources here} 2360 -330 0 0 0.2 0.2 {}
-C {vsource.sym} 2400 -250 0 0 {name=Vprobep value=0 savecurrent=false}
-C {lab_pin.sym} 2400 -280 0 1 {name=l101 lab=op}
-C {lab_pin.sym} 2400 -220 0 1 {name=l102 lab=outp}
-C {vsource.sym} 2400 -100 0 0 {name=Vproben value=0 savecurrent=false}
-C {lab_pin.sym} 2400 -130 0 1 {name=l103 lab=on}
-C {lab_pin.sym} 2400 -70 0 1 {name=l104 lab=outn}
 T {estimated wire loads} 2360 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2400 70 0 1 {name=l105 lab=ap}
@@ -183,10 +176,10 @@ C {sg13g2_pr/cap_cpara.sym} 2550 100 0 0 {name=CW2 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2550 70 0 1 {name=l107 lab=an}
 C {lab_pin.sym} 2550 130 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2700 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2700 70 0 1 {name=l109 lab=op}
+C {lab_pin.sym} 2700 70 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 2700 130 0 1 {name=l110 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 220 0 1 {name=l111 lab=on}
+C {lab_pin.sym} 2400 220 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 2400 280 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2550 250 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2550 220 0 1 {name=l113 lab=tail}

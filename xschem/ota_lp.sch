@@ -71,24 +71,24 @@ C {lab_pin.sym} 800 770 0 1 {name=l35 lab=an}
 C {lab_pin.sym} 800 830 0 1 {name=l36 lab=cmx}
 T {second stage} 1060 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M7 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -220 0 1 {name=l37 lab=op}
+C {lab_pin.sym} 1120 -220 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 1080 -250 0 0 {name=l38 lab=ib}
 C {lab_pin.sym} 1120 -280 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1120 -250 0 1 {name=l40 lab=vdd}
 T {second-stage source, 66 uA} 1150 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -50 0 0 {name=M8 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -20 0 1 {name=l41 lab=on}
+C {lab_pin.sym} 1120 -20 0 1 {name=l41 lab=outn}
 C {lab_pin.sym} 1080 -50 0 0 {name=l42 lab=ib}
 C {lab_pin.sym} 1120 -80 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1120 -50 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 120 0 1 {name=l45 lab=op}
+C {lab_pin.sym} 1120 120 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 1080 150 0 0 {name=l46 lab=ap}
 C {lab_pin.sym} 1120 180 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 150 0 1 {name=l48 lab=vss}
 T {4.83x load at the same L and finger width, about 55 uA; W/L 29 keeps 70 mV above vdsat at full scale, fast} 1150 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=M6 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 320 0 1 {name=l49 lab=on}
+C {lab_pin.sym} 1120 320 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 1080 350 0 0 {name=l50 lab=an}
 C {lab_pin.sym} 1120 380 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 350 0 1 {name=l52 lab=vss}
@@ -99,14 +99,14 @@ C {lab_pin.sym} 1100 580 0 1 {name=l54 lab=zp}
 T {nulling resistor, above 1/gm5 so the zero sits in the left half-plane} 1130 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=CCP model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 620 0 1 {name=l55 lab=zp}
-C {lab_pin.sym} 1100 680 0 1 {name=l56 lab=op}
+C {lab_pin.sym} 1100 680 0 1 {name=l56 lab=outp}
 T {Miller cap, 8 pF, about 3 MHz crossover} 1130 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 550 0 0 {name=RZN w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 520 0 1 {name=l57 lab=an}
 C {lab_pin.sym} 1400 580 0 1 {name=l58 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1400 650 0 0 {name=CCN model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 620 0 1 {name=l59 lab=zn}
-C {lab_pin.sym} 1400 680 0 1 {name=l60 lab=on}
+C {lab_pin.sym} 1400 680 0 1 {name=l60 lab=outn}
 T {common-mode feedback} 1760 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 -250 0 0 {name=RSP w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -280 0 1 {name=l61 lab=outp}
@@ -147,23 +147,16 @@ C {lab_pin.sym} 1820 680 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1820 650 0 1 {name=l84 lab=vss}
 T {cmfb diode} 1850 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=M9 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 820 0 1 {name=l85 lab=op}
+C {lab_pin.sym} 1820 820 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 1780 850 0 0 {name=l86 lab=cmn}
 C {lab_pin.sym} 1820 880 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1820 850 0 1 {name=l88 lab=vss}
 T {cmfb sink: about 13 uA, up to 80 uA to pull the outputs down at start-up} 1850 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1050 0 0 {name=M10 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1020 0 1 {name=l89 lab=on}
+C {lab_pin.sym} 1820 1020 0 1 {name=l89 lab=outn}
 C {lab_pin.sym} 1780 1050 0 0 {name=l90 lab=cmn}
 C {lab_pin.sym} 1820 1080 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1820 1050 0 1 {name=l92 lab=vss}
-T {loop-break probes for the stability bench, the only ideal sources here} 2360 -330 0 0 0.2 0.2 {}
-C {vsource.sym} 2400 -250 0 0 {name=Vprobep value=0 savecurrent=false}
-C {lab_pin.sym} 2400 -280 0 1 {name=l93 lab=op}
-C {lab_pin.sym} 2400 -220 0 1 {name=l94 lab=outp}
-C {vsource.sym} 2400 -100 0 0 {name=Vproben value=0 savecurrent=false}
-C {lab_pin.sym} 2400 -130 0 1 {name=l95 lab=on}
-C {lab_pin.sym} 2400 -70 0 1 {name=l96 lab=outn}
 T {estimated wire loads} 2360 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2400 70 0 1 {name=l97 lab=ap}
@@ -172,10 +165,10 @@ C {sg13g2_pr/cap_cpara.sym} 2550 100 0 0 {name=CW2 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2550 70 0 1 {name=l99 lab=an}
 C {lab_pin.sym} 2550 130 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2700 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2700 70 0 1 {name=l101 lab=op}
+C {lab_pin.sym} 2700 70 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 2700 130 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 220 0 1 {name=l103 lab=on}
+C {lab_pin.sym} 2400 220 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 2400 280 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2550 250 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2550 220 0 1 {name=l105 lab=tail}
