@@ -40,12 +40,10 @@ set num_threads=1
 tran 0.1n 6u 0 $&tmax
 let vmix = v(mxp) - v(mxn)
 meas tran mix_avg avg vmix from=2u to=6u
-meas tran mix_early avg vmix from=1u to=3u
 
 * chain gain from its input to the mixer output is (2/pi) x 8
 let mixer_uv = 1e6 * mix_avg
 let offset_uv = mixer_uv / (2 / pi * 8)
-let early_uv = 1e6 * mix_early / (2 / pi * 8)
-print mixer_uv offset_uv early_uv
+print mixer_uv offset_uv
 .endc
 .end
