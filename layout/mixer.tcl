@@ -26,14 +26,7 @@ snap internal
 # lo pair and the lob pair of each row are then centred on the same axis.
 set pitch 2.4
 set pmos_row 7.0
-set columns {
-    {dummy ifp mxn}
-    {gate3 ifp mxn}
-    {gate1 ifp mxp}
-    {gate2 mxn ifn}
-    {gate4 mxp ifn}
-    {dummy mxn ifn}
-}
+set stubs {{} {ifp mxn} {ifp mxp} {mxn ifn} {mxp ifn} {}}
 set nmos_names {DN1 MN3 MN1 MN2 MN4 DN2}
 set pmos_names {DP1 MP3 MP1 MP2 MP4 DP2}
 set nmos_gates {- lob lo lo lob -}
@@ -70,7 +63,7 @@ foreach row {nmos pmos} y0 [list 0 $pmos_row] {
 foreach row {nmos pmos} {
     for {set i 1} {$i < 5} {incr i} {
         set x [expr {$i * $pitch}]
-        foreach side {-0.69 0.69} net [lrange [lindex $columns $i] 1 2] {
+        foreach side {-0.69 0.69} net [lindex $stubs $i] {
             set xs [expr {$x + $side}]
             set y $ytrack($row,$net)
             rect via2 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}]
