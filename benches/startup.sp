@@ -3,7 +3,8 @@ noaquad startup: 10 us supply ramp, at 0 dB and at 18 dB
 .include $ROOT/spice/lpf.spice
 .include $ROOT/spice/noaquad.spice
 .include $ROOT/benches/fixture.spice
-.param amp=0 phi=0 dcin=0 srccm=0.35 code1=0 code0=0 iqsel=0 fif=1meg
+* a 0.2 mV source offset stands in for mismatch, so that a latch has a side to fall to
+.param amp=0 phi=0 dcin=0.2m srccm=0.35 code1=0 code0=0 iqsel=0 fif=1meg
 .param rampfrom=0 tramp=10u stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
@@ -20,7 +21,9 @@ foreach code 0 3
   let cm_if = (v(xdut.ifp) + v(xdut.ifn)) / 2
   let cm_lp = (v(outp) + v(outn)) / 2
   let reference = v(vcm)
-  wrdata startup_{$code}.txt cm_if cm_lp reference
+  let dm_if = v(xdut.ifp) - v(xdut.ifn)
+  let dm_lp = v(outp) - v(outn)
+  wrdata startup_{$code}.txt cm_if cm_lp reference dm_if dm_lp
 end
 .endc
 .end

@@ -1,17 +1,19 @@
 source [file join [file dirname [info script]] .. .. scripts measure.tcl]
 
 # The common modes must settle, and settle near vcm: an output pinned at a
-# rail is settled too, so it is caught by the distance to vcm. Each trace is
-# averaged over one LO period first, because the mixer kicks the IF outputs'
-# common mode at every LO edge.
+# rail is settled too, so it is caught by the distance to vcm. A latched
+# first stage leaves the common modes at vcm, so the differential outputs
+# must also end near zero with no input. Each trace is averaged over one LO
+# period first, because the mixer kicks the IF outputs at every LO edge.
 set ramp_end 10e-6
 set tolerance 0.010
 set window 2e-6
 set period 1e-6
 set near_vcm 0.020
+set near_zero 0.020
 set worst 0.0
 foreach code {0 3} {
-    set rows [measure::read_table [file join $env(SIGNOFF_DIR) startup_$code.txt] 4]
+    set rows [measure::read_table [file join $env(SIGNOFF_DIR) startup_$code.txt] 6]
     set reference [dict get [measure::settle_time [measure::moving_average [lmap row $rows {list [lindex $row 0] [lindex $row 3]}] $period] $ramp_end $tolerance $window] final]
     puts "startup_code${code}_vcm_v = [format %.4f $reference]"
     foreach column {1 2} name {ifamp lpf} {
@@ -24,6 +26,15 @@ foreach code {0 3} {
             puts "startup: $name output common mode ends [format %.1f [expr {1000.0 * $distance}]] mV from vcm at code $code, counted as never settled"
         }
         set worst [expr {max($worst, $settle)}]
+    }
+    foreach column {4 5} name {ifamp lpf} {
+        set result [measure::settle_time [measure::moving_average [lmap row $rows {list [lindex $row 0] [lindex $row $column]}] $period] $ramp_end $tolerance $window]
+        set final [dict get $result final]
+        puts "startup_${name}_code${code}_dm_mv = [format %.4g [expr {1000.0 * $final}]]"
+        if {abs($final) > $near_zero} {
+            set worst [expr {max($worst, [lindex $rows end 0] - $ramp_end)}]
+            puts "startup: $name differential output ends [format %.1f [expr {1000.0 * $final}]] mV from zero at code $code, counted as never settled"
+        }
     }
 }
 puts "settle_us = [format %.4g [expr {1e6 * $worst}]]"
