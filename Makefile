@@ -8,10 +8,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 TYPICAL := gain detect linearity power stability startup
 RECORDS := doc/runs
+CROSSED := slow_hot fast_cold fast_low_hot slow_cold_bcs fast_hot_wcs
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change headroom clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change headroom crossed clean
 
 all: netlist layout
 
@@ -78,6 +79,15 @@ headroom: netlist
 	@for corner in typ slow fast; do \
 	  signoff sim benches/records.toml headroom --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/headroom.log 2>&1; status=$$?; cat $(RECORDS)/headroom.log; exit $$status
+
+# the chain's short benches at corners off the sign-off grid
+crossed: netlist layout
+	@mkdir -p $(RECORDS)
+	@for corner in $(CROSSED); do \
+	  for bench in gain linearity detect startup stability; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
 
 clean:
 	rm -rf build
