@@ -43,7 +43,7 @@ foreach from 0 1 2 3
       set shunt_first = -
       set tap_first = -
       if $to lt 3
-        meas tran lead trig v(xdut.xif.xgain.$new_shunt) val=$half rise=1 td=1.3u targ v(xdut.xif.xgain.$new_tap) val=$half rise=1 td=1.3u
+        meas tran lead trig v(xdut.xif.$new_shunt) val=$half rise=1 td=1.3u targ v(xdut.xif.$new_tap) val=$half rise=1 td=1.3u
         let lead_ns = lead * 1e9
         set shunt_first = "$&lead_ns"
         if lead_ns lt $shunt_min
@@ -51,7 +51,7 @@ foreach from 0 1 2 3
         end
       end
       if $from lt 3
-        meas tran lead trig v(xdut.xif.xgain.$old_tap) val=$half fall=1 td=1.3u targ v(xdut.xif.xgain.$old_shunt) val=$half fall=1 td=1.3u
+        meas tran lead trig v(xdut.xif.$old_tap) val=$half fall=1 td=1.3u targ v(xdut.xif.$old_shunt) val=$half fall=1 td=1.3u
         let lead_ns = lead * 1e9
         set tap_first = "$&lead_ns"
         if lead_ns lt $tap_min
