@@ -6,7 +6,6 @@ CONFIG := signoff/noaquad.toml
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-TYPICAL := gain detect linearity power stability startup
 RECORDS := doc/runs
 CROSSED := slow_hot fast_cold fast_low_hot slow_cold_bcs fast_hot_wcs
 LAYOUTS := ota_lp mixer
@@ -39,11 +38,9 @@ build/xschem/%.spice: xschem/%.sch
 	@if grep -qiE 'error|not found' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-# the whole chain at the typical corner, one bench at a time
-typ: netlist
-	@for bench in $(TYPICAL); do \
-	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
-	done
+# every bench at the typical corner, one at a time, with one table of rows
+typ: netlist layout
+	tclsh scripts/typ.tcl $(CONFIG)
 
 test:
 	tclsh tests/measure_test.tcl
