@@ -1,6 +1,4 @@
-noaquad stability: IF and lowpass loop gains, broken at the OTA probes, through the parents
-.include $ROOT/spice/ifamp.spice
-.include $ROOT/spice/lpf.spice
+noaquad stability: IF and lowpass loop gains, broken in the deck at the OTA output pins
 .param code1=0 code0=0
 
 * supply and bias
@@ -15,7 +13,8 @@ rsp srcp inp 1k
 rsn srcn inn 1k
 vg1 g1 0 dc {code1*vdd}
 vg0 g0 0 dc {code0*vdd}
-xif vdd 0 inp inn ifp ifn g1 g0 vcm ib_if ifamp
+xgain vdd 0 inp inn ifp ifn ifsump ifsumn g1 g0 ifgain
+xotaif vdd 0 ifsumn ifsump ifoutp ifoutn vcmif ib_if ota_if
 
 * mixer and LO driver between the amplifiers, lo_i held high so the
 * straight pair connects ifp to mxp
@@ -26,7 +25,17 @@ xlo vdd 0 lo_i lo_q iq lo lob lodrv
 xmix vdd 0 ifp ifn mxp mxn lo lob mixer
 xcwmp mxp 0 cparasitic c=15f
 xcwmn mxn 0 cparasitic c=15f
-xlp vdd 0 mxp mxn outp outn vcm ib_lp lpf
+
+* lowpass network as in lpf
+xr1p mxp lpsump 0 rhigh w=0.5u l=541u b=0 m=1
+xr1n mxn lpsumn 0 rhigh w=0.5u l=541u b=0 m=1
+xr2p outp lpsump 0 rhigh w=0.5u l=541u b=0 m=1
+xr2n outn lpsumn 0 rhigh w=0.5u l=541u b=0 m=1
+xc2p outp lpsump cap_cmim w=55.1u l=55.1u m=2
+xc2n outn lpsumn cap_cmim w=55.1u l=55.1u m=2
+xcwp lpsump 0 cparasitic c=20f
+xcwn lpsumn 0 cparasitic c=20f
+xotalp vdd 0 lpsumn lpsump lpoutp lpoutn vcmlp ib_lp ota_lp
 
 * output load
 rlp outp 0 100k
@@ -34,7 +43,17 @@ rln outn 0 100k
 clp outp 0 5p
 cln outn 0 5p
 
-* current injection at the pins beyond the probes
+* loop breaks between each OTA pin and its network
+vbifp ifoutp ifp dc 0 ac 0
+vbifn ifoutn ifn dc 0 ac 0
+vblpp lpoutp outp dc 0 ac 0
+vblpn lpoutn outn dc 0 ac 0
+
+* common-mode reference of each OTA, driven for the cm loops
+vrefif vcmif vcm dc 0 ac 0
+vreflp vcmlp vcm dc 0 ac 0
+
+* current injection on the network side of each break
 iifp 0 ifp dc 0 ac 0
 iifn 0 ifn dc 0 ac 0
 ilpp 0 outp dc 0 ac 0
@@ -44,11 +63,20 @@ ilpn 0 outn dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 
-* Each loop takes two ac runs: the probe voltages on (tv), then a current at
-* the pins (ti). Middlebrook's double injection combines them into the loop
-* gain t, which stays right although the break sees no low-to-high impedance step.
+* Each differential loop takes two ac runs: a voltage in series with both
+* pins (tv), then a current into the network side (ti). Middlebrook's double
+* injection combines them into the loop gain t, whatever the impedances on
+* either side of the break.
+*
+* The CMFB loop closes inside the cell, from the output stage through the
+* sense resistors at the pins, so a break outside the cell never opens it.
+* The same injection in common mode therefore returns only the outer loop
+* through the network, whose largest gain is printed. The cm margins come
+* from the closed-loop response h from vcm to the output common mode, taken
+* as a unity-feedback loop t = h / (1 - h), whose 1 + t has exactly the
+* closed-loop poles as its zeros.
 
-* IF loops at every gain code; margins come from benches/post/stability.tcl
+* IF loops at every gain code
 foreach code 00 01 10 11
   let high = floor($code / 10)
   let low = $code - 10 * high
@@ -65,38 +93,47 @@ foreach code 00 01 10 11
       set phase = 0
       set name = cm
     end
-    alter @v.xif.xota.vprobep[acmag] = 1
-    alter @v.xif.xota.vproben[acmag] = 1
-    alter @v.xif.xota.vproben[acphase] = $phase
+    alter @vbifp[acmag] = 1
+    alter @vbifn[acmag] = 1
+    alter @vbifn[acphase] = $phase
     alter @iifp[acmag] = 0
     alter @iifn[acmag] = 0
     ac dec 40 1k 10g
     set vplot = $curplot
-    alter @v.xif.xota.vprobep[acmag] = 0
-    alter @v.xif.xota.vproben[acmag] = 0
+    alter @vbifp[acmag] = 0
+    alter @vbifn[acmag] = 0
     alter @iifp[acmag] = 1
     alter @iifn[acmag] = 1
     alter @iifn[acphase] = $phase
     ac dec 40 1k 10g
-    let tv = -({$vplot}.v(xif.xota.op) + $sign * {$vplot}.v(xif.xota.on)) / ({$vplot}.v(ifp) + $sign * {$vplot}.v(ifn))
-    let ir = i(v.xif.xota.vprobep) + $sign * i(v.xif.xota.vproben)
+    let tv = -({$vplot}.v(ifoutp) + $sign * {$vplot}.v(ifoutn)) / ({$vplot}.v(ifp) + $sign * {$vplot}.v(ifn))
+    let ir = i(vbifp) + $sign * i(vbifn)
     let ti = -ir / (2 + ir)
     let t = (tv * ti - 1) / (tv + ti + 2)
-    wrdata loop_if_{$name}_{$code}.txt t
     if $mode eq 0
+      wrdata loop_if_dm_{$code}.txt t
       if $code eq 00
-        let beta = ({$vplot}.v(xif.sumn) - {$vplot}.v(xif.sump)) / ({$vplot}.v(ifp) - {$vplot}.v(ifn))
+        let beta = ({$vplot}.v(ifsumn) - {$vplot}.v(ifsump)) / ({$vplot}.v(ifp) - {$vplot}.v(ifn))
         let gain_db = db(t[0] / beta[0])
         set if_open_loop_db = "$&gain_db"
       end
+    else
+      let peak = vecmax(mag(t))
+      echo "if_cm_outer_loop_max_code{$code} = $&peak"
     end
   end
+  alter @iifp[acmag] = 0
+  alter @iifn[acmag] = 0
+  alter @vrefif[acmag] = 1
+  ac dec 40 1k 10g
+  let h = (v(ifoutp) + v(ifoutn)) / 2
+  let t = h / (1 - h)
+  wrdata loop_if_cm_{$code}.txt t
+  alter @vrefif[acmag] = 0
 end
 echo "if_open_loop_db = $if_open_loop_db"
 
 * lowpass loops
-alter @iifp[acmag] = 0
-alter @iifn[acmag] = 0
 foreach mode 0 1
   if $mode eq 0
     set sign = -1
@@ -107,24 +144,36 @@ foreach mode 0 1
     set phase = 0
     set name = cm
   end
-  alter @v.xlp.xota.vprobep[acmag] = 1
-  alter @v.xlp.xota.vproben[acmag] = 1
-  alter @v.xlp.xota.vproben[acphase] = $phase
+  alter @vblpp[acmag] = 1
+  alter @vblpn[acmag] = 1
+  alter @vblpn[acphase] = $phase
   alter @ilpp[acmag] = 0
   alter @ilpn[acmag] = 0
   ac dec 40 10 1g
   set vplot = $curplot
-  alter @v.xlp.xota.vprobep[acmag] = 0
-  alter @v.xlp.xota.vproben[acmag] = 0
+  alter @vblpp[acmag] = 0
+  alter @vblpn[acmag] = 0
   alter @ilpp[acmag] = 1
   alter @ilpn[acmag] = 1
   alter @ilpn[acphase] = $phase
   ac dec 40 10 1g
-  let tv = -({$vplot}.v(xlp.xota.op) + $sign * {$vplot}.v(xlp.xota.on)) / ({$vplot}.v(outp) + $sign * {$vplot}.v(outn))
-  let ir = i(v.xlp.xota.vprobep) + $sign * i(v.xlp.xota.vproben)
+  let tv = -({$vplot}.v(lpoutp) + $sign * {$vplot}.v(lpoutn)) / ({$vplot}.v(outp) + $sign * {$vplot}.v(outn))
+  let ir = i(vblpp) + $sign * i(vblpn)
   let ti = -ir / (2 + ir)
   let t = (tv * ti - 1) / (tv + ti + 2)
-  wrdata loop_lp_{$name}.txt t
+  if $mode eq 0
+    wrdata loop_lp_dm.txt t
+  else
+    let peak = vecmax(mag(t))
+    echo "lp_cm_outer_loop_max = $&peak"
+  end
 end
+alter @ilpp[acmag] = 0
+alter @ilpn[acmag] = 0
+alter @vreflp[acmag] = 1
+ac dec 40 10 1g
+let h = (v(lpoutp) + v(lpoutn)) / 2
+let t = h / (1 - h)
+wrdata loop_lp_cm.txt t
 .endc
 .end
