@@ -72,5 +72,13 @@ gain-change: netlist
 	  signoff sim benches/records.toml gain_change --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
 
+# each averaging bench at typ with its time step as built and halved
+AVERAGING := offset linearity detect detect_typ settling ripple
+.PHONY: timestep
+timestep: netlist
+	@mkdir -p $(RECORDS)
+	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
+	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
+
 clean:
 	rm -rf build

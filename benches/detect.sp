@@ -8,6 +8,10 @@ noaquad detect: DC output against input phase, I and Q mode, full scale at 18 dB
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
+* largest transient time step
+.param max_step=20n
+.csparam max_step={max_step}
+
 .control
 set num_threads=1
 
@@ -20,7 +24,7 @@ foreach mode 0 1
     alterparam iqsel=$mode
     alterparam phi=$phase
     reset
-    tran 10n 4u 0 20n
+    tran 10n 4u 0 $&max_step
     let vmix = v(xdut.mxp) - v(xdut.mxn)
     meas tran mix_avg avg vmix from=2u to=4u
     let vout = $gain_lp * mix_avg + $out_zero

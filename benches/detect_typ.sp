@@ -8,21 +8,48 @@ noaquad detect_typ: settled pins against the mixer average times the lowpass DC 
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
+* largest transient time step
+.param max_step=10n
+.csparam max_step={max_step}
+
+* lowpass started at the output that a short run predicts, with the summing
+* nodes at the common mode so each capacitor holds that charge; the start
+* error then decays for six time constants before the pins are read
+.param start_p=0.35 start_n=0.35 start_cm=0.35
+.ic v(outp)={start_p} v(outn)={start_n} v(xdut.xlp.sump)={start_cm} v(xdut.xlp.sumn)={start_cm}
+
 .control
 set num_threads=1
 
+let common = (v(outp) + v(outn)) / 2
+set common = "$&common"
+alterparam start_cm = $common
 alterparam amp=40m
-reset
 
-* 250 us is 15 time constants at typ
-tran 10n 250u 0 20n
+* predicted output from a short run
+reset
+tran 10n 4u 0 $&max_step
+let vmix = v(xdut.mxp) - v(xdut.mxn)
+meas tran mix_short avg vmix from=2u to=4u
+let start = $gain_lp * mix_short + $out_zero
+let start_p = $common + start / 2
+let start_n = $common - start / 2
+alterparam start_p = $&start_p
+alterparam start_n = $&start_n
+set start = "$&start"
+
+* pins and mixer averaged over the last four LO cycles
+reset
+tran 10n 100u 0 $&max_step
 let vout = v(outp) - v(outn)
 let vmix = v(xdut.mxp) - v(xdut.mxn)
-meas tran out_pins avg vout from=246u to=250u
-meas tran mix_avg avg vmix from=246u to=250u
+meas tran out_start avg vout from=1u to=3u
+meas tran out_pins avg vout from=96u to=100u
+meas tran mix_avg avg vmix from=96u to=100u
 let expected = $gain_lp * mix_avg + $out_zero
 let full_scale = 2 / pi * abs($chain_dc) * 40m
+let start_error_pct = 100 * (out_start - $start) / full_scale
 let pin_error_pct = 100 * abs(out_pins - expected) / full_scale
-print expected full_scale pin_error_pct
+print expected full_scale start_error_pct pin_error_pct
 .endc
 .end

@@ -8,19 +8,23 @@ noaquad offset: input-referred DC offset at 18 dB
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
+* largest transient time step
+.param max_step=20n
+.csparam max_step={max_step}
+
 .control
 set num_threads=1
 
 * mixer average over whole LO cycles, at rest and at full scale
 alterparam amp=0
 reset
-tran 10n 4u 0 20n
+tran 10n 4u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
 meas tran mix_rest avg vmix from=2u to=4u
 set mix_rest = "$&mix_rest"
 alterparam amp=40m
 reset
-tran 10n 4u 0 20n
+tran 10n 4u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
 meas tran mix_signal avg vmix from=2u to=4u
 

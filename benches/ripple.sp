@@ -7,6 +7,10 @@ noaquad ripple: 1 and 2 MHz ripple at the pins, 40 mV at 18 dB, in phase and in 
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
+* largest transient time step
+.param max_step=20n
+.csparam max_step={max_step}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -15,7 +19,7 @@ foreach mode 0 1
     alterparam iqsel=$mode
     alterparam phi=$phase
     reset
-    tran 10n 20u 0 20n
+    tran 10n 20u 0 $&max_step
     let vout = v(outp) - v(outn)
     wrdata ripple_{$mode}_{$phase}.txt vout
   end

@@ -8,6 +8,10 @@ noaquad settling: 20 to 40 mV amplitude step at 18 dB, input at 0 and at 45 degr
 .param rampfrom=1 tramp=1n stepamp=20m tstep=5u
 .param next1=0 next0=0 tcode=1
 
+* largest transient time step
+.param max_step=10n
+.csparam max_step={max_step}
+
 * lowpass started near its 20 mV average, with the summing nodes at the
 * common mode so each capacitor holds the right charge; 5 us before the
 * step is then enough, and the start error decays with the rest
@@ -32,7 +36,7 @@ foreach phase 0 45
   alterparam start_n = $&start_n
   alterparam phi=$phase
   reset
-  tran 10n 156u 0 20n
+  tran 10n 156u 0 $&max_step
   let vout = v(outp) - v(outn)
   let vmix = v(xdut.mxp) - v(xdut.mxn)
   meas tran out_start avg vout from=1u to=3u

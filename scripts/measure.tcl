@@ -525,3 +525,49 @@ proc measure::moving_average {rows period} {
     }
     return $result
 }
+
+# a SPICE number with an optional scale suffix (20n, 1.5u, 10meg, 2e-8)
+proc measure::spice_number {text} {
+    set text [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "measure: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    # meg and mil before m
+    if {[string match meg* $suffix]} {
+        return [expr {$mantissa * 1e6}]
+    }
+    if {[string match mil* $suffix]} {
+        return [expr {$mantissa * 25.4e-6}]
+    }
+    set scales {t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set letter [string index $suffix 0]
+    if {![dict exists $scales $letter]} {
+        error "measure: '$text' has an unknown scale"
+    }
+    return [expr {$mantissa * [dict get $scales $letter]}]
+}
+
+# How far a figure moves when the time step is halved, against a tenth of
+# its margin to the nearer limit at the step as built. Either limit may be
+# empty.
+proc measure::step_check {value halved low high} {
+    set margins {}
+    if {$low ne ""} {
+        lappend margins [expr {$value - $low}]
+    }
+    if {$high ne ""} {
+        lappend margins [expr {$high - $value}]
+    }
+    if {[llength $margins] == 0} {
+        error "measure: a figure without a limit has no margin"
+    }
+    set margin [tcl::mathfunc::min {*}$margins]
+    if {$margin <= 0.0} {
+        error "measure: the figure $value does not meet its limit"
+    }
+    set move [expr {abs($halved - $value)}]
+    return [dict create margin $margin move $move holds [expr {$move < 0.1 * $margin}]]
+}

@@ -230,6 +230,26 @@ check moving_flat {[near [measure::interpolate $smooth 1.5e-6] 0.35 1e-5]}
 check moving_step {[near [measure::interpolate $smooth 2.5e-6] 0.3505 1e-5] && [near [lindex $smooth end 1] 0.351 1e-5]}
 fails moving_short {measure::moving_average [lrange $rows 0 500] 1e-6} "*shorter than one period*"
 
+# SPICE numbers
+check number_nano {[near [measure::spice_number 20n] 2e-8 1e-20]}
+check number_half {[near [measure::spice_number 2.5u] 2.5e-6 1e-18]}
+check number_meg {[near [measure::spice_number 10Meg] 1e7 1e-6] && [near [measure::spice_number 10m] 0.01 1e-12]}
+check number_plain {[near [measure::spice_number 1e-8] 1e-8 1e-20] && [near [measure::spice_number -.5] -0.5 1e-12]}
+fails number_scale {measure::spice_number 20x} "*unknown scale*"
+fails number_garbled {measure::spice_number n20} "*not a SPICE number*"
+fails number_empty {measure::spice_number ""} "*not a SPICE number*"
+
+# time-step check against a tenth of the margin to the nearer limit
+set step [measure::step_check 0.23 0.07 "" 1.0]
+check step_margin {[near [dict get $step margin] 0.77 1e-12] && [near [dict get $step move] 0.16 1e-12]}
+check step_misses {![dict get $step holds]}
+check step_holds {[dict get [measure::step_check 0.23 0.26 "" 1.0] holds]}
+check step_nearer {[near [dict get [measure::step_check 0.9 0.9 -3.0 3.0] margin] 2.1 1e-12] && [near [dict get [measure::step_check -2.5 -2.5 -3.0 3.0] margin] 0.5 1e-12]}
+check step_minimum {[near [dict get [measure::step_check 60.0 61.0 45.0 ""] margin] 15.0 1e-12] && [dict get [measure::step_check 60.0 61.0 45.0 ""] holds]}
+check step_sign {![dict get [measure::step_check 60.0 58.4 45.0 ""] holds] && ![dict get [measure::step_check 60.0 61.6 45.0 ""] holds]}
+fails step_unmet {measure::step_check 1.2 1.1 "" 1.0} "*does not meet*"
+fails step_no_limit {measure::step_check 1.2 1.1 "" ""} "*without a limit*"
+
 puts ""
 if {[llength $failures] > 0} {
     puts "failed: [join $failures {, }]"
