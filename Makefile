@@ -73,7 +73,7 @@ gain-change: netlist
 	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
 
 # each averaging bench at typ with its time step as built and halved
-AVERAGING := offset linearity detect detect_typ settling ripple
+AVERAGING := linearity detect detect_typ settling ripple offset
 .PHONY: timestep
 timestep: netlist
 	@mkdir -p $(RECORDS)

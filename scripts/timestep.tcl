@@ -1,5 +1,3 @@
-# Runs each averaging bench at typ with its time step as built and halved,
-# and holds the move of its figure to a tenth of the margin to its limit.
 # usage: tclsh scripts/timestep.tcl CONFIG LIMITS BENCH...
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -47,24 +45,65 @@ proc built_step {deck} {
     return [lindex $steps 1]
 }
 
-# one run of a bench, and the value of its row from values.csv
+# fields of one line of values.csv, where a quoted field may hold commas
+proc csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set k 0} {$k < $length} {incr k} {
+        set char [string index $line $k]
+        if {$quoted} {
+            if {$char eq "\"" && [string index $line [expr {$k + 1}]] eq "\""} {
+                append field \"
+                incr k
+            } elseif {$char eq "\""} {
+                set quoted 0
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "timestep: unclosed quote in '$line'"
+    }
+    lappend fields $field
+    return $fields
+}
+
+# one run of a bench, and the values of its row from values.csv (a row with
+# a statistic over samples has one value at each side)
 proc run_bench {config bench row out arguments} {
     set start [clock milliseconds]
     if {[catch {exec signoff sim $config $bench --corner typ -j 1 --out $out {*}$arguments >@ stdout 2>@ stderr} message]} {
         puts "timestep: $bench run failed: $message"
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set value ""
+    set values {}
     foreach line [lrange [split [read_text [file join $out spec values.csv]] \n] 1 end] {
-        set fields [split $line ,]
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [csv_fields $line]
         if {[lindex $fields 0] eq $row} {
             set value [lindex $fields 2]
+            if {![string is double -strict $value]} {
+                error "timestep: the $bench run gave '$value' for row $row"
+            }
+            lappend values $value
         }
     }
-    if {![string is double -strict $value]} {
+    if {[llength $values] == 0} {
         error "timestep: the $bench run printed no value for row $row"
     }
-    return [list $value $seconds]
+    return [list $values $seconds]
 }
 
 set rows [read_rows $limits]
@@ -85,16 +124,21 @@ foreach bench $benches {
     set step [measure::spice_number [built_step benches/$bench.sp]]
     set half [expr {$step / 2.0}]
 
-    lassign [run_bench $config $bench $name build/timestep/$bench {}] value seconds
-    lassign [run_bench $config $bench $name build/timestep/${bench}_half [list --at max_step=$half]] halved seconds_half
-    set check [measure::step_check $value $halved [dict get $row min] [dict get $row max]]
-    set verdict [expr {[dict get $check holds] ? "holds" : "MOVES"}]
-    if {![dict get $check holds]} {
-        set status 1
+    lassign [run_bench $config $bench $name build/timestep/$bench {}] values seconds
+    lassign [run_bench $config $bench $name build/timestep/${bench}_half [list --at max_step=$half]] halves seconds_half
+    if {[llength $values] != [llength $halves]} {
+        error "timestep: $bench gave [llength $values] values with its step as built and [llength $halves] halved"
     }
-    lappend report [format "%-11s %-11s %6.3g %11.5g %11.5g %10.3g %10.3g  %-6s %7.0f %7.0f" \
-        $bench $name [expr {$step * 1e9}] $value $halved [dict get $check move] \
-        [expr {0.1 * [dict get $check margin]}] $verdict $seconds $seconds_half]
+    foreach value $values halved $halves {
+        set check [measure::step_check $value $halved [dict get $row min] [dict get $row max]]
+        set verdict [expr {[dict get $check holds] ? "holds" : "MOVES"}]
+        if {![dict get $check holds]} {
+            set status 1
+        }
+        lappend report [format "%-11s %-11s %6.3g %11.5g %11.5g %10.3g %10.3g  %-6s %7.0f %7.0f" \
+            $bench $name [expr {$step * 1e9}] $value $halved [dict get $check move] \
+            [expr {0.1 * [dict get $check margin]}] $verdict $seconds $seconds_half]
+    }
 }
 
 puts ""
