@@ -11,7 +11,7 @@ CROSSED := slow_hot fast_cold fast_low_hot slow_cold_bcs fast_hot_wcs
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change headroom crossed clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change headroom crossed timestep clean
 
 all: netlist layout
 
@@ -85,6 +85,13 @@ crossed: netlist layout
 	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
+
+# each averaging bench at typ with its time step as built and halved
+AVERAGING := linearity detect detect_typ settling ripple offset
+timestep: netlist
+	@mkdir -p $(RECORDS)
+	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
+	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
 
 clean:
 	rm -rf build
