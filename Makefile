@@ -45,18 +45,18 @@ typ: netlist layout
 test:
 	tclsh tests/measure_test.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # slow corner with the source common mode at 0.38 V
-source-cm: netlist
+source-cm: netlist layout
 	@mkdir -p $(RECORDS)
 	@for bench in gain linearity detect; do \
 	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at srccm=0.38 || exit 1; \
 	done > $(RECORDS)/source-cm.log 2>&1; status=$$?; cat $(RECORDS)/source-cm.log; exit $$status
 
 # offset over mismatch at the slow and fast corners, recorded and not gated
-offset-corners: netlist
+offset-corners: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in slow fast; do \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 || exit 1; \
@@ -64,14 +64,14 @@ offset-corners: netlist
 
 # gain-code changes at slow and fast: the new shunt must lead the new tap,
 # and the old tap must lead the old shunt
-gain-change: netlist
+gain-change: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in slow fast; do \
 	  signoff sim benches/records.toml gain_change --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
 
 # output-stage vds - vdsat of both OTAs at full scale, every corner
-headroom: netlist
+headroom: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in typ slow fast; do \
 	  signoff sim benches/records.toml headroom --corner $$corner --samples 0 || exit 1; \
@@ -88,7 +88,7 @@ crossed: netlist layout
 
 # each averaging bench at typ with its time step as built and halved
 AVERAGING := linearity detect detect_typ settling ripple offset
-timestep: netlist
+timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status

@@ -13,7 +13,8 @@ rsp srcp inp 1k
 rsn srcn inn 1k
 vg1 g1 0 dc {code1*vdd}
 vg0 g0 0 dc {code0*vdd}
-xgain vdd 0 inp inn ifp ifn ifsump ifsumn g1 g0 ifgain
+xdecoder vdd 0 g1 g0 tap1 tap2 tap4 tap8 shunt1 shunt2 shunt4 gain_decoder
+xgain vdd 0 inp inn ifp ifn ifsump ifsumn tap1 tap2 tap4 tap8 shunt1 shunt2 shunt4 ifgain
 xotaif vdd 0 ifsumn ifsump ifoutp ifoutn vcmif ib_if ota_if
 
 * mixer and LO driver between the amplifiers, lo_i held high so the
