@@ -11,7 +11,7 @@ CROSSED := slow_hot fast_cold fast_low_hot slow_cold_bcs fast_hot_wcs
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change headroom crossed timestep clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
 
 all: netlist layout
 
@@ -69,6 +69,13 @@ gain-change: netlist layout
 	@for corner in slow fast; do \
 	  signoff sim benches/records.toml gain_change --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
+
+# gain steps and phase spread over mismatch at slow and fast, recorded and not gated
+gain-mismatch: netlist layout
+	@mkdir -p $(RECORDS)
+	@for corner in slow fast; do \
+	  signoff sim $(CONFIG) gain --corner $$corner --samples 30 || exit 1; \
+	done > $(RECORDS)/gain-mismatch.log 2>&1; status=$$?; cat $(RECORDS)/gain-mismatch.log; exit $$status
 
 # output-stage vds - vdsat of both OTAs at full scale, every corner
 headroom: netlist layout
