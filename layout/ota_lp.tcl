@@ -188,7 +188,8 @@ proc halfwidth {seg} {
 }
 
 # a row of segments centred on x = 0: metal3 straps at fixed heights in the
-# diffusion, gate straps on the top or bottom gate pads
+# diffusion, gate straps on the top or bottom gate pads, chosen by gate net
+# or by device
 proc devicerow {yc source ring segments straps top bottom} {
     global pin diodes
     set gap 2.4
@@ -263,10 +264,10 @@ proc devicerow {yc source ring segments straps top bottom} {
                 paintrect metal2 [expr {$cx - 0.1}] [expr {$yc + $strip - 0.2}] [expr {$cx + 0.1}] [expr {$ytop}]
             }
             if {$name in $diodes} continue
-            if {$gate in $top} {
+            if {$gate in $top || $name in $top} {
                 cut via2 $gx $ytop [expr {min(0.1, $padx)}] 0.1
                 dict lappend gates [list $gate $ytop] $gx
-            } elseif {$gate in $bottom} {
+            } elseif {$gate in $bottom || $name in $bottom} {
                 cut via2 $gx $ybot [expr {min(0.1, $padx)}] 0.1
                 dict lappend gates [list $gate $ybot] $gx
             } else {
@@ -281,10 +282,12 @@ proc devicerow {yc source ring segments straps top bottom} {
         totrunk $net [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] \
             [expr {$yc + [dict get $straps $net]}]
     }
+
+    # gate straps run the whole row, so that both sides of a pair see the same coupling
+    set first [expr {-$total / 2.0}]
     dict for {key xs} $gates {
         lassign $key net y
-        set xs [lsort -real $xs]
-        totrunk $net [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] $y
+        totrunk $net [expr {$first + 0.6}] [expr {$first + $total - 0.6}] $y
     }
     return [expr {$total / 2.0}]
 }
@@ -387,10 +390,10 @@ snap internal
 set rows {}
 lappend rows [list nmos vss vss \
     [list [segment sg13_lv_nmos [list d {*}[interdigit M5 M6 [expr {$fingers(M5) / 2}]] d]]] \
-    {outp -0.5 vss 0 outn 0.5} {ap} {an}]
+    {outn -0.5 vss 0 outp 0.5} {ap} {an}]
 lappend rows [list nmos vss vss \
     [list [segment sg13_lv_nmos [list d {*}[interdigit M3 M4 [expr {$fingers(M3) / 2}]] d]]] \
-    {ap -0.48 vss 0 an 0.48} {cmx} {}]
+    {an -0.48 vss 0 ap 0.48} {M3} {M4}]
 lappend rows [list nmos vss vss \
     [list [segment sg13_lv_nmos [list d {*}[repeat M9 $fingers(M9)]]] \
           [segment sg13_lv_nmos [list {*}[repeat MD1 $fingers(MD1)] d]] \
