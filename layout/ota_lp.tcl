@@ -43,8 +43,8 @@ set diodes {MB MD1 MD2}
 
 # vertical metal4 trunks, x in um
 array set trunk {
-    vdd -6.6  ib -5.4  ctail -4.2  cmd -3.0  tail -1.8  inp -0.6
-    inn 0.6  cmx 1.8  cmn 3.0  cms 4.2  vcm 5.4  vss 6.6
+    vdd -7.2  ib -6.0  ctail -4.8  cmd -3.6  tail -2.4  inp -1.2
+    cmx 0  inn 1.2  cmn 2.4  cms 3.6  vcm 4.8  vss 7.2
     ap -22  an 22  outp -24  outn 24
 }
 set wide {vdd vss}
