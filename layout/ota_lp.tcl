@@ -2,8 +2,8 @@
 array set size {
     MB  {16 0.5}   MT  {32 0.5}   MCT {16 0.5}
     M1  {40 1}     M2  {40 1}
-    M3  {6 4.5}    M4  {6 4.5}
-    M5  {30 4.5}   M6  {30 4.5}
+    M3  {18 3}     M4  {18 3}
+    M5  {87 3}     M6  {87 3}
     M7  {100 0.5}  M8  {100 0.5}
     MC1 {25 0.5}   MC2 {5 0.5}
     MD1 {5 0.5}    MD2 {1 0.5}
@@ -16,11 +16,11 @@ array set size {
     CSP {8 8}      CSN {8 8}
 }
 
-# finger counts, chosen so that every device of a row has the same finger width
+# finger counts; matched devices share one finger width on the 5 nm grid
 array set fingers {
     MB 4  MT 8  MCT 4  M7 20  M8 20
     M1 8  M2 8
-    M3 4  M4 4  M5 10  M6 10
+    M3 6  M4 6  M5 29  M6 29
     MC1 10  MC2 2
     MD1 2  MD2 1  M9 2  M10 2
 }
@@ -139,8 +139,8 @@ proc fingerwidth {name} {
 }
 
 # one guard-ringed multi-finger device; finger order is a list of device
-# names, d for a dummy
-proc segment {type order} {
+# names, d for a dummy; a segment may start on the drain of its first finger
+proc segment {type order {start source}} {
     global size
     foreach name $order {
         if {$name ne "d"} {
@@ -154,15 +154,16 @@ proc segment {type order} {
             error "$name does not fit a segment of $w/$l fingers"
         }
     }
-    return [list $type $w $l $order]
+    return [list $type $w $l $order $start]
 }
 
 # contact nets left to right: fingers pair up on shared drains, dummies sit
 # between two source contacts
-proc contacts {order source} {
+proc contacts {order source start} {
     global pin
-    set nets [list $source]
     set left $source
+    if {$start eq "drain"} {set left [lindex $pin([lindex $order 0]) 0]}
+    set nets [list $left]
     foreach name $order {
         if {$name eq "d"} {
             if {$left ne $source} {error "dummy after a drain contact in $order"}
@@ -200,7 +201,7 @@ proc devicerow {yc source ring segments straps top bottom} {
     set gates {}
 
     foreach seg $segments {
-        lassign $seg type w l order
+        lassign $seg type w l order start
         set hx [halfwidth $seg]
         set xs [expr {$x + $hx}]
         set x [expr {$x + 2 * $hx + $gap}]
@@ -211,7 +212,7 @@ proc devicerow {yc source ring segments straps top bottom} {
         placecell [makedevice $type w $w l $l nf $nf guard 1] $xs $yc
 
         # diffusion contacts onto their straps
-        set nets [contacts $order $source]
+        set nets [contacts $order $source $start]
         for {set i 0} {$i <= $nf} {incr i} {
             set net [lindex $nets $i]
             if {![dict exists $straps $net]} {error "no strap for $net"}
@@ -388,9 +389,14 @@ snap internal
 
 # rows, bottom to top
 set rows {}
+set pairs [expr {$fingers(M5) / 4}]
+set odd [expr {$fingers(M5) % 2}]
 lappend rows [list nmos vss vss \
-    [list [segment sg13_lv_nmos [list d {*}[interdigit M5 M6 [expr {$fingers(M5) / 2}]] d]]] \
+    [list [segment sg13_lv_nmos [list d {*}[interdigit M6 M5 $pairs] d]]] \
     {outn -0.5 vss 0 outp 0.5} {ap} {an}]
+set second [list [segment sg13_lv_nmos [list d {*}[interdigit M5 M6 [expr {$fingers(M5) / 2 - $pairs}]] d]]]
+if {$odd} {lappend second [segment sg13_lv_nmos {M5 M6} drain]}
+lappend rows [list nmos vss vss $second {outn -0.5 vss 0 outp 0.5} {ap} {an}]
 lappend rows [list nmos vss vss \
     [list [segment sg13_lv_nmos [list d {*}[interdigit M3 M4 [expr {$fingers(M3) / 2}]] d]]] \
     {an -0.48 vss 0 ap 0.48} {M3} {M4}]

@@ -4,175 +4,208 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -280 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 -250 0 0 {name=p6 lab=outn}
-C {ipin.sym} -400 -220 0 0 {name=p7 lab=vcm}
-C {ipin.sym} -400 -190 0 0 {name=p8 lab=ib}
-T {bias and tails} -40 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=MB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -220 0 1 {name=l1 lab=ib}
-C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} 20 -280 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -250 0 1 {name=l4 lab=vdd}
-T {bias diode, 10 uA from ib, W/L 32 for a low tail vdsat} 50 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MT l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -20 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} -20 -50 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 20 -80 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 20 -50 0 1 {name=l8 lab=vdd}
-T {input tail, 20 uA, single device for headroom} 50 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MCT l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 180 0 1 {name=l9 lab=ctail}
-C {lab_pin.sym} -20 150 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 20 120 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 150 0 1 {name=l12 lab=vdd}
-T {cmfb tail, 10 uA} 50 130 0 0 0.2 0.2 {}
-T {input pair} 460 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -250 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -220 0 1 {name=l13 lab=ap}
-C {lab_pin.sym} 480 -250 0 0 {name=l14 lab=inp}
-C {lab_pin.sym} 520 -280 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 520 -250 0 1 {name=l16 lab=tail}
-T {pair: weak inversion, 40 um2 each for 0.5 mV sigma, own instances} 550 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -50 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -20 0 1 {name=l17 lab=an}
-C {lab_pin.sym} 480 -50 0 0 {name=l18 lab=inn}
-C {lab_pin.sym} 520 -80 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 520 -50 0 1 {name=l20 lab=tail}
-T {first-stage loads} 460 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=M3 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 120 0 1 {name=l21 lab=ap}
-C {lab_pin.sym} 480 150 0 0 {name=l22 lab=cmx}
-C {lab_pin.sym} 520 180 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 520 150 0 1 {name=l24 lab=vss}
-T {load: 54 um2, 3 um long for low flicker noise, W/L 6 so M5 stays near weak inversion; own instances, sets the first-stage common mode} 550 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=M4 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 320 0 1 {name=l25 lab=an}
-C {lab_pin.sym} 480 350 0 0 {name=l26 lab=cmx}
-C {lab_pin.sym} 520 380 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 520 350 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rhigh.sym} 500 550 0 0 {name=R3 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 520 0 1 {name=l29 lab=ap}
-C {lab_pin.sym} 500 580 0 1 {name=l30 lab=cmx}
-T {about 445k, senses the first-stage common mode} 530 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 700 0 0 {name=R4 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 670 0 1 {name=l31 lab=an}
-C {lab_pin.sym} 500 730 0 1 {name=l32 lab=cmx}
-C {sg13g2_pr/cap_cmim.sym} 800 650 0 0 {name=CFP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 620 0 1 {name=l33 lab=ap}
-C {lab_pin.sym} 800 680 0 1 {name=l34 lab=cmx}
-T {bypass: damps the first-stage common-mode loop} 830 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CFN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l35 lab=an}
-C {lab_pin.sym} 800 830 0 1 {name=l36 lab=cmx}
-T {second stage} 1060 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M7 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -220 0 1 {name=l37 lab=outp}
-C {lab_pin.sym} 1080 -250 0 0 {name=l38 lab=ib}
-C {lab_pin.sym} 1120 -280 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1120 -250 0 1 {name=l40 lab=vdd}
-T {second-stage source, 66 uA} 1150 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -50 0 0 {name=M8 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -20 0 1 {name=l41 lab=outn}
-C {lab_pin.sym} 1080 -50 0 0 {name=l42 lab=ib}
-C {lab_pin.sym} 1120 -80 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1120 -50 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 120 0 1 {name=l45 lab=outp}
-C {lab_pin.sym} 1080 150 0 0 {name=l46 lab=ap}
-C {lab_pin.sym} 1120 180 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1120 150 0 1 {name=l48 lab=vss}
-T {4.83x load at the same L and finger width, about 55 uA; W/L 29 keeps 70 mV above vdsat at full scale, fast} 1150 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=M6 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 320 0 1 {name=l49 lab=outn}
-C {lab_pin.sym} 1080 350 0 0 {name=l50 lab=an}
-C {lab_pin.sym} 1120 380 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1120 350 0 1 {name=l52 lab=vss}
-T {miller compensation} 1060 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 550 0 0 {name=RZP w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 520 0 1 {name=l53 lab=ap}
-C {lab_pin.sym} 1100 580 0 1 {name=l54 lab=zp}
-T {nulling resistor, above 1/gm5 so the zero sits in the left half-plane} 1130 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 650 0 0 {name=CCP model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 620 0 1 {name=l55 lab=zp}
-C {lab_pin.sym} 1100 680 0 1 {name=l56 lab=outp}
-T {Miller cap, 8 pF, about 3 MHz crossover} 1130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 550 0 0 {name=RZN w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 520 0 1 {name=l57 lab=an}
-C {lab_pin.sym} 1400 580 0 1 {name=l58 lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 1400 650 0 0 {name=CCN model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 620 0 1 {name=l59 lab=zn}
-C {lab_pin.sym} 1400 680 0 1 {name=l60 lab=outn}
-T {common-mode feedback} 1760 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 -250 0 0 {name=RSP w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -280 0 1 {name=l61 lab=outp}
-C {lab_pin.sym} 1800 -220 0 1 {name=l62 lab=cms}
-T {sense resistors, about 890k} 1830 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RSN w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -130 0 1 {name=l63 lab=outn}
-C {lab_pin.sym} 1800 -70 0 1 {name=l64 lab=cms}
-C {sg13g2_pr/cap_cmim.sym} 2100 -250 0 0 {name=CSP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -280 0 1 {name=l65 lab=outp}
-C {lab_pin.sym} 2100 -220 0 1 {name=l66 lab=cms}
-T {sense bypass: lifts the cmfb pole} 2130 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CSN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -130 0 1 {name=l67 lab=outn}
-C {lab_pin.sym} 2100 -70 0 1 {name=l68 lab=cms}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 50 0 0 {name=MC1 l=0.5u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 80 0 1 {name=l69 lab=cmd}
-C {lab_pin.sym} 1780 50 0 0 {name=l70 lab=cms}
-C {lab_pin.sym} 1820 20 0 1 {name=l71 lab=ctail}
-C {lab_pin.sym} 1820 50 0 1 {name=l72 lab=ctail}
-T {sense side, 5x wide} 1850 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=MC2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 280 0 1 {name=l73 lab=cmn}
-C {lab_pin.sym} 1780 250 0 0 {name=l74 lab=vcm}
-C {lab_pin.sym} 1820 220 0 1 {name=l75 lab=ctail}
-C {lab_pin.sym} 1820 250 0 1 {name=l76 lab=ctail}
-T {vcm side: 1/6 of the tail at balance, the whole tail when the outputs are high} 1850 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MD1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 420 0 1 {name=l77 lab=cmd}
-C {lab_pin.sym} 1780 450 0 0 {name=l78 lab=cmd}
-C {lab_pin.sym} 1820 480 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1820 450 0 1 {name=l80 lab=vss}
-T {dummy diode, matches mc1 drain} 1850 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 620 0 1 {name=l81 lab=cmn}
-C {lab_pin.sym} 1780 650 0 0 {name=l82 lab=cmn}
-C {lab_pin.sym} 1820 680 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1820 650 0 1 {name=l84 lab=vss}
-T {cmfb diode} 1850 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=M9 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 820 0 1 {name=l85 lab=outp}
-C {lab_pin.sym} 1780 850 0 0 {name=l86 lab=cmn}
-C {lab_pin.sym} 1820 880 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1820 850 0 1 {name=l88 lab=vss}
-T {cmfb sink: about 13 uA, up to 80 uA to pull the outputs down at start-up} 1850 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1050 0 0 {name=M10 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1020 0 1 {name=l89 lab=outn}
-C {lab_pin.sym} 1780 1050 0 0 {name=l90 lab=cmn}
-C {lab_pin.sym} 1820 1080 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1820 1050 0 1 {name=l92 lab=vss}
-T {estimated wire loads} 2360 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 70 0 1 {name=l97 lab=ap}
-C {lab_pin.sym} 2400 130 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 100 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2550 70 0 1 {name=l99 lab=an}
-C {lab_pin.sym} 2550 130 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 100 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2700 70 0 1 {name=l101 lab=outp}
-C {lab_pin.sym} 2700 130 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 220 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 2400 280 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 250 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2550 220 0 1 {name=l105 lab=tail}
-C {lab_pin.sym} 2550 280 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 250 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 220 0 1 {name=l107 lab=cms}
-C {lab_pin.sym} 2700 280 0 1 {name=l108 lab=vss}
+C {iopin.sym} -2000 -500 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -2000 -470 0 0 {name=p2 lab=vss}
+C {ipin.sym} -2000 -440 0 0 {name=p3 lab=inp}
+C {ipin.sym} -2000 -410 0 0 {name=p4 lab=inn}
+C {opin.sym} -2000 -380 0 0 {name=p5 lab=outp}
+C {opin.sym} -2000 -350 0 0 {name=p6 lab=outn}
+C {ipin.sym} -2000 -320 0 0 {name=p7 lab=vcm}
+C {ipin.sym} -2000 -290 0 0 {name=p8 lab=ib}
+T {input pair and tail} -1560 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -440 0 0 {name=MB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1230 -470 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -1230 -440 0 1 {name=l2 lab=vdd}
+T {bias diode, 10 uA from ib, W/L 32 for a low tail vdsat} -1200 -450 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1290 -440 0 1 {name=l3 lab=ib}
+N -1270 -440 -1290 -440 {lab=ib}
+N -1290 -440 -1290 -390 {lab=ib}
+N -1290 -390 -1230 -390 {lab=ib}
+N -1230 -390 -1230 -410 {lab=ib}
+C {lab_pin.sym} -1230 -390 0 1 {name=l4 lab=ib}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -300 0 0 {name=MT l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1230 -330 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} -1230 -300 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} -1270 -300 0 0 {name=l7 lab=ib}
+T {input tail, 20 uA, single device for headroom} -1200 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -160 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1520 -160 0 0 {name=l8 lab=inp}
+C {lab_pin.sym} -1480 -160 0 1 {name=l9 lab=tail}
+C {lab_pin.sym} -1480 -130 0 1 {name=l10 lab=ap}
+T {pair: weak inversion, 40 um2 each for 0.5 mV sigma, own instances} -1450 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -160 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1020 -160 0 0 {name=l11 lab=inn}
+C {lab_pin.sym} -980 -160 0 1 {name=l12 lab=tail}
+C {lab_pin.sym} -980 -130 0 1 {name=l13 lab=an}
+T {first-stage loads} -950 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1230 -220 0 1 {name=l14 lab=tail}
+N -1230 -270 -1230 -220 {lab=tail}
+N -1230 -220 -1480 -220 {lab=tail}
+N -1480 -220 -1480 -190 {lab=tail}
+N -1230 -220 -980 -220 {lab=tail}
+N -980 -220 -980 -190 {lab=tail}
+T {first-stage loads} -1560 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 100 0 0 {name=M3 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1480 70 0 1 {name=l15 lab=ap}
+C {lab_pin.sym} -1480 130 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} -1480 100 0 1 {name=l17 lab=vss}
+T {load: 54 um2, 3 um long for low flicker noise, W/L 6 so M5 stays near weak inversion; own instances, sets the first-stage common mode} -1450 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 100 0 0 {name=M4 l=3u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 70 0 1 {name=l18 lab=an}
+C {lab_pin.sym} -980 130 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} -980 100 0 1 {name=l20 lab=vss}
+T {as M3, own instance} -950 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1540 100 0 1 {name=l21 lab=cmx}
+N -1520 100 -1540 100 {lab=cmx}
+N -1540 100 -1540 180 {lab=cmx}
+N -1540 180 -1040 180 {lab=cmx}
+N -1040 180 -1040 100 {lab=cmx}
+N -1040 100 -1020 100 {lab=cmx}
+C {sg13g2_pr/rhigh.sym} -1500 280 0 0 {name=R3 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1500 250 0 1 {name=l22 lab=ap}
+T {about 445k, senses the first-stage common mode} -1460 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -1000 280 0 0 {name=R4 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1000 250 0 1 {name=l23 lab=an}
+T {as R3, own instance} -960 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1500 440 0 0 {name=CFP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1500 410 0 1 {name=l24 lab=ap}
+T {bypass: damps the first-stage common-mode loop} -1460 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1000 440 0 0 {name=CFN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 410 0 1 {name=l25 lab=an}
+T {second stage} -960 430 0 0 0.2 0.2 {}
+N -1500 310 -1500 340 {lab=cmx}
+N -1500 340 -1000 340 {lab=cmx}
+N -1000 340 -1000 310 {lab=cmx}
+N -1500 470 -1500 500 {lab=cmx}
+N -1500 500 -1000 500 {lab=cmx}
+N -1000 500 -1000 470 {lab=cmx}
+N -1500 340 -1540 340 {lab=cmx}
+N -1540 340 -1540 500 {lab=cmx}
+N -1540 500 -1500 500 {lab=cmx}
+N -1540 340 -1540 180 {lab=cmx}
+N -1540 180 -1540 180 {lab=cmx}
+T {output stage} -360 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 0 {name=M7 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -470 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} -280 -440 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} -320 -440 0 0 {name=l28 lab=ib}
+T {second-stage source, 66 uA} -250 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M8 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -470 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 220 -440 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 180 -440 0 0 {name=l31 lab=ib}
+T {as M7, own instance} 250 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -260 0 0 {name=M5 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -260 0 0 {name=l32 lab=ap}
+C {lab_pin.sym} -280 -230 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} -280 -260 0 1 {name=l34 lab=vss}
+T {4.83x load at the same L and finger width, about 55 uA; W/L 29 keeps 70 mV above vdsat at full scale, fast} -250 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M6 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -260 0 0 {name=l35 lab=an}
+C {lab_pin.sym} 220 -230 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 220 -260 0 1 {name=l37 lab=vss}
+T {miller compensation} 250 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=M9 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -80 0 0 {name=l38 lab=cmn}
+C {lab_pin.sym} -280 -50 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} -280 -80 0 1 {name=l40 lab=vss}
+T {cmfb sink: about 13 uA, up to 80 uA to pull the outputs down at start-up} -250 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M10 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -80 0 0 {name=l41 lab=cmn}
+C {lab_pin.sym} 220 -50 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 220 -80 0 1 {name=l43 lab=vss}
+T {estimated wire loads} 250 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 -350 0 1 {name=l44 lab=outp}
+N -280 -410 -280 -350 {lab=outp}
+N -280 -350 -280 -290 {lab=outp}
+C {lab_pin.sym} 220 -350 0 1 {name=l45 lab=outn}
+N 220 -410 220 -350 {lab=outn}
+N 220 -350 220 -290 {lab=outn}
+N -280 -350 -360 -350 {lab=outp}
+N -360 -350 -360 -130 {lab=outp}
+N -360 -130 -280 -130 {lab=outp}
+N -280 -130 -280 -110 {lab=outp}
+N 220 -350 140 -350 {lab=outn}
+N 140 -350 140 -130 {lab=outn}
+N 140 -130 220 -130 {lab=outn}
+N 220 -130 220 -110 {lab=outn}
+T {common-mode feedback} 640 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -440 0 0 {name=MCT l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 -470 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 970 -440 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 930 -440 0 0 {name=l48 lab=ib}
+T {cmfb tail, 10 uA} 1000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MC1 l=0.5u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -300 0 1 {name=l49 lab=ctail}
+T {sense side, 5x wide} 750 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MC2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -300 0 0 {name=l50 lab=vcm}
+C {lab_pin.sym} 1220 -300 0 1 {name=l51 lab=ctail}
+T {vcm side: 1/6 of the tail at balance, the whole tail when the outputs are high} 1250 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 970 -360 0 1 {name=l52 lab=ctail}
+N 970 -410 970 -360 {lab=ctail}
+N 970 -360 720 -360 {lab=ctail}
+N 720 -360 720 -330 {lab=ctail}
+N 970 -360 1220 -360 {lab=ctail}
+N 1220 -360 1220 -330 {lab=ctail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -140 0 0 {name=MD1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -110 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 720 -140 0 1 {name=l54 lab=vss}
+T {dummy diode, matches mc1 drain} 750 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -140 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -110 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 -140 0 1 {name=l56 lab=vss}
+T {cmfb diode} 1250 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -220 0 1 {name=l57 lab=cmd}
+N 720 -270 720 -220 {lab=cmd}
+N 720 -220 720 -170 {lab=cmd}
+C {lab_pin.sym} 1220 -220 0 1 {name=l58 lab=cmn}
+N 1220 -270 1220 -220 {lab=cmn}
+N 1220 -220 1220 -170 {lab=cmn}
+N 680 -140 660 -140 {lab=cmd}
+N 660 -140 660 -220 {lab=cmd}
+N 660 -220 720 -220 {lab=cmd}
+N 1180 -140 1160 -140 {lab=cmn}
+N 1160 -140 1160 -220 {lab=cmn}
+N 1160 -220 1220 -220 {lab=cmn}
+C {sg13g2_pr/rhigh.sym} 700 60 0 0 {name=RSP w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 30 0 1 {name=l59 lab=outp}
+T {sense resistors, about 890k} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 60 0 0 {name=RSN w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 30 0 1 {name=l60 lab=outn}
+T {as RSP, own instance} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 220 0 0 {name=CSP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 190 0 1 {name=l61 lab=outp}
+T {sense bypass: lifts the cmfb pole} 740 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 220 0 0 {name=CSN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 190 0 1 {name=l62 lab=outn}
+T {as CSP, own instance} 1240 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 120 0 1 {name=l63 lab=cms}
+N 700 90 700 120 {lab=cms}
+N 700 120 1200 120 {lab=cms}
+N 1200 120 1200 90 {lab=cms}
+N 700 250 700 280 {lab=cms}
+N 700 280 1200 280 {lab=cms}
+N 1200 280 1200 250 {lab=cms}
+N 700 120 640 120 {lab=cms}
+N 640 120 640 280 {lab=cms}
+N 640 280 700 280 {lab=cms}
+N 640 120 640 -300 {lab=cms}
+N 640 -300 680 -300 {lab=cms}
+T {compensation} -360 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -300 220 0 0 {name=RZP w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 190 0 1 {name=l64 lab=ap}
+T {nulling resistor, above 1/gm5 so the zero sits in the left half-plane} -260 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 220 0 0 {name=RZN w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 190 0 1 {name=l65 lab=an}
+T {as RZP, own instance} 240 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 380 0 0 {name=CCP model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 410 0 1 {name=l66 lab=outp}
+T {Miller cap, 8 pF, about 3 MHz crossover} -260 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 380 0 0 {name=CCN model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 410 0 1 {name=l67 lab=outn}
+T {common-mode feedback} 240 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} -300 350 0 1 {name=l68 lab=zp}
+N -300 250 -300 350 {lab=zp}
+C {lab_pin.sym} 200 350 0 1 {name=l69 lab=zn}
+N 200 250 200 350 {lab=zn}
