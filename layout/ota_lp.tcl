@@ -101,7 +101,7 @@ proc reach {net y} {
     }
 }
 
-# metal3 from x1 to the net's trunk at height y, with via3 onto the trunk
+# metal3 from x1..x2 out to the net's trunk at height y, with via3 onto the trunk
 proc totrunk {net x1 x2 y} {
     global trunk
     set tx $trunk($net)
@@ -389,6 +389,9 @@ snap internal
 
 # rows, bottom to top
 set rows {}
+
+# output stage in two interdigitated rows; with an odd finger count the last
+# M5 and M6 fingers share a source in a segment of their own
 set pairs [expr {$fingers(M5) / 4}]
 set odd [expr {$fingers(M5) % 2}]
 lappend rows [list nmos vss vss \
@@ -400,6 +403,8 @@ lappend rows [list nmos vss vss $second {outn -0.5 vss 0 outp 0.5} {ap} {an}]
 lappend rows [list nmos vss vss \
     [list [segment sg13_lv_nmos [list d {*}[interdigit M3 M4 [expr {$fingers(M3) / 2}]] d]]] \
     {an -0.48 vss 0 ap 0.48} {M3} {M4}]
+
+# cmfb sinks and diodes
 lappend rows [list nmos vss vss \
     [list [segment sg13_lv_nmos [list d {*}[repeat M9 $fingers(M9)]]] \
           [segment sg13_lv_nmos [list {*}[repeat MD1 $fingers(MD1)] d]] \
