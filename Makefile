@@ -88,7 +88,7 @@ headroom: netlist layout
 crossed: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in $(CROSSED); do \
-	  for bench in gain linearity detect startup stability; do \
+	  for bench in gain linearity detect startup stability injection block_offset; do \
 	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
