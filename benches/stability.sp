@@ -27,8 +27,11 @@ xcwmp mxp 0 cparasitic c=15f
 xcwmn mxn 0 cparasitic c=15f
 
 * lowpass network as in lpf
-xr1p mxp lpsump 0 rhigh w=0.5u l=541u b=0 m=1
-xr1n mxn lpsumn 0 rhigh w=0.5u l=541u b=0 m=1
+xr1pa mxp lpmidp 0 rhigh w=0.5u l=270.5u b=0 m=1
+xr1pb lpmidp lpsump 0 rhigh w=0.5u l=270.5u b=0 m=1
+xr1na mxn lpmidn 0 rhigh w=0.5u l=270.5u b=0 m=1
+xr1nb lpmidn lpsumn 0 rhigh w=0.5u l=270.5u b=0 m=1
+xcx lpmidp lpmidn cap_cmim w=15.6u l=15.6u m=1
 xr2p outp lpsump 0 rhigh w=0.5u l=541u b=0 m=1
 xr2n outn lpsumn 0 rhigh w=0.5u l=541u b=0 m=1
 xc2p outp lpsump cap_cmim w=55.1u l=55.1u m=2

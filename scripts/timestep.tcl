@@ -87,10 +87,13 @@ proc run_bench {config bench row out arguments} {
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set values {}
+    set seen [dict create]
     foreach line [lrange [split [read_text [file join $out spec values.csv]] \n] 1 end] {
-        if {[string trim $line] eq ""} {
+        if {[string trim $line] eq "" || [dict exists $seen $line]} {
             continue
         }
+        dict set seen $line 1
+        puts "timestep: $out: $line"
         set fields [csv_fields $line]
         if {[lindex $fields 0] eq $row} {
             set value [lindex $fields 2]

@@ -1,9 +1,16 @@
-* lpf: inverting first-order active-RC lowpass, G = -R2/R1 = -1
+* lpf: inverting active-RC lowpass, first order in band, G = -R2/R1 = -1
 .subckt lpf vdd vss mxp mxn outp outn vcm ib
 
-* input resistors, one rhigh unit each (1.6 Mohm)
-xr1p mxp sump vss rhigh w=0.5u l=541u b=0 m=1
-xr1n mxn sumn vss rhigh w=0.5u l=541u b=0 m=1
+* input resistors, one rhigh unit each (1.6 Mohm) drawn as two halves
+xr1pa mxp midp vss rhigh w=0.5u l=270.5u b=0 m=1
+xr1pb midp sump vss rhigh w=0.5u l=270.5u b=0 m=1
+xr1na mxn midn vss rhigh w=0.5u l=270.5u b=0 m=1
+xr1nb midn sumn vss rhigh w=0.5u l=270.5u b=0 m=1
+
+* 0.37 pF across the midpoints makes a pole near 0.5 MHz with the halves,
+* which cuts the 1 and 2 MHz ripple at fast below 5 mV p-p and adds about
+* 1 degree of lag at 10 kHz
+xcx midp midn cap_cmim w=15.6u l=15.6u m=1
 
 * feedback: the same unit, with 10 pF across it for 10 kHz
 xr2p outp sump vss rhigh w=0.5u l=541u b=0 m=1
