@@ -6,12 +6,12 @@ CONFIG := signoff/noaquad.toml
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-TYPICAL := gain detect linearity power stability startup
 RECORDS := doc/runs
+CROSSED := slow_hot fast_cold fast_low_hot slow_cold_bcs fast_hot_wcs
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
 
 all: netlist layout
 
@@ -38,27 +38,25 @@ build/xschem/%.spice: xschem/%.sch
 	@if grep -qiE 'error|not found' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-# the whole chain at the typical corner, one bench at a time
-typ: netlist
-	@for bench in $(TYPICAL); do \
-	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
-	done
+# every bench at the typical corner, one at a time, with one table of rows
+typ: netlist layout
+	tclsh scripts/typ.tcl $(CONFIG)
 
 test:
 	tclsh tests/measure_test.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # slow corner with the source common mode at 0.38 V
-source-cm: netlist
+source-cm: netlist layout
 	@mkdir -p $(RECORDS)
 	@for bench in gain linearity detect; do \
 	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at srccm=0.38 || exit 1; \
 	done > $(RECORDS)/source-cm.log 2>&1; status=$$?; cat $(RECORDS)/source-cm.log; exit $$status
 
 # offset over mismatch at the slow and fast corners, recorded and not gated
-offset-corners: netlist
+offset-corners: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in slow fast; do \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 || exit 1; \
@@ -66,16 +64,38 @@ offset-corners: netlist
 
 # gain-code changes at slow and fast: the new shunt must lead the new tap,
 # and the old tap must lead the old shunt
-gain-change: netlist
+gain-change: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in slow fast; do \
 	  signoff sim benches/records.toml gain_change --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/gain-change.log 2>&1; status=$$?; cat $(RECORDS)/gain-change.log; exit $$status
 
+# gain steps and phase spread over mismatch at slow and fast, recorded and not gated
+gain-mismatch: netlist layout
+	@mkdir -p $(RECORDS)
+	@for corner in slow fast; do \
+	  signoff sim $(CONFIG) gain --corner $$corner --samples 30 || exit 1; \
+	done > $(RECORDS)/gain-mismatch.log 2>&1; status=$$?; cat $(RECORDS)/gain-mismatch.log; exit $$status
+
+# output-stage vds - vdsat of both OTAs at full scale, every corner
+headroom: netlist layout
+	@mkdir -p $(RECORDS)
+	@for corner in typ slow fast; do \
+	  signoff sim benches/records.toml headroom --corner $$corner --samples 0 || exit 1; \
+	done > $(RECORDS)/headroom.log 2>&1; status=$$?; cat $(RECORDS)/headroom.log; exit $$status
+
+# the chain's short benches at corners off the sign-off grid
+crossed: netlist layout
+	@mkdir -p $(RECORDS)
+	@for corner in $(CROSSED); do \
+	  for bench in gain linearity detect startup stability; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
+
 # each averaging bench at typ with its time step as built and halved
 AVERAGING := linearity detect detect_typ settling ripple offset
-.PHONY: timestep
-timestep: netlist
+timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
