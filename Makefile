@@ -94,8 +94,9 @@ crossed: netlist layout
 	done > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
 
 # each averaging bench at typ with its time step as built and halved
+# only the layouts whose scripts exist, so a cell still being drawn does not stop the record
 AVERAGING := linearity detect detect_typ settling ripple offset
-timestep: netlist layout
+timestep: netlist $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status

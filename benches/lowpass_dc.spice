@@ -2,8 +2,17 @@
 * the LO static (the crossed pair passes DC), and the chain's DC gain. The
 * deck's own .control block runs after this one and reads $gain_lp,
 * $out_zero and $chain_dc; the last operating point stays the current plot.
+
+* At slow the operating point with the extracted mixer does not converge, and
+* ngspice then takes a 10 us transient, which leaves the lowpass unsettled and
+* read G = -0.30. 1 Tohm from every node lets the operating point converge and
+* loads the 1.6 Mohm nodes by a millionth. A fallback, if one is still needed,
+* runs for 1 ms, long enough to settle the lowpass, or stops the run.
+.option rshunt=1e12
+
 .control
 set num_threads=1
+optran 1 1 1 1u 1m 0
 alterparam amp=0
 alterparam dcin=2m
 reset
