@@ -1,6 +1,9 @@
 # usage: tclsh scripts/timestep.tcl CONFIG LIMITS BENCH...
 source [file join [file dirname [info script]] measure.tcl]
 
+# the runs write to the same log, so keep the order of the lines
+fconfigure stdout -buffering line
+
 lassign $argv config limits
 set benches [lrange $argv 2 end]
 if {$config eq "" || $limits eq "" || [llength $benches] == 0} {
