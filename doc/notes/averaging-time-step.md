@@ -15,4 +15,16 @@ Schematic with the cells before merge commit c4baf4a, from `signoff sim signoff/
 | detect_typ, pin_error_pct (% FS) | 0.230 | 0.069 | 0.019 |
 | settling, error_pct (%) | 0.340 | 0.097 | 0.030 |
 
-At 10 ns the settling bench takes about 350 s of CPU time at typ and detect_typ about 120 s.
+On the present tree (schematic cells with the extracted mixer, R1 split), `make timestep` gave the table below. Every figure holds its tenth of the margin.
+
+| bench | step as built (ns) | built | halved | move | tenth of margin |
+|---|---|---|---|---|---|
+| linearity (% FS) | 20 | 0.0074 | 0.0087 | 0.0014 | 0.099 |
+| detect (% FS) | 20 | 0.0125 | 0.0116 | 0.0009 | 0.099 |
+| detect_typ (% FS) | 10 | 0.0753 | 0.0291 | 0.046 | 0.093 |
+| settling (%) | 10 | 0.0904 | 0.0320 | 0.058 | 0.091 |
+| ripple (mV p-p) | 20 | 0.725 | 0.732 | 0.008 | 0.43 |
+| offset, low side (mV) | 20 | -1.131 | -1.130 | 0.001 | 0.19 |
+| offset, high side (mV) | 20 | 1.074 | 1.073 | 0.001 | 0.19 |
+
+At 10 ns the settling bench takes 340 to 400 s of CPU time at each corner and detect_typ about 120 s at typ, so every run stays under 7 minutes.

@@ -42,3 +42,5 @@ After the merge that resized the ota_lp output stage and moved the gain decoder 
 | lp_cm_margin (deg, at least 45) | 96.89 | 89.15 | 104.3 |
 
 At typ alone, offset reads -1.13 to +1.07 mV (mean and three sigma of 30 samples, limit 3 mV) and detect_typ 0.075 % FS (limit 1), both from `make timestep`.
+
+For comparison, the present tree with R1 in one piece (original lpf.spice, same commands) reads 4.995 mV p-p at fast, so the resized ota_lp alone brought the row to its limit, and the split leaves 3.2 mV of margin for the extracted core. The same tree reads an offset of -1.06 to +1.04 mV at typ against -1.13 to +1.07 mV with the split. The new instances also change the mismatch draws of the sample set, and the two causes were not separated.
