@@ -96,7 +96,7 @@ crossed: netlist layout
 # each averaging bench at typ with its time step as built and halved
 # only the layouts whose scripts exist, so a cell still being drawn does not stop the record
 AVERAGING := linearity detect detect_typ settling ripple offset
-timestep: netlist $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
