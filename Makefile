@@ -8,6 +8,8 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RECORDS := doc/runs
 CROSSED := slow_hot fast_cold fast_low_hot slow_cold_bcs fast_hot_wcs
+space := $(subst ,, )
+comma := ,
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -84,14 +86,12 @@ headroom: netlist layout
 	  signoff sim benches/records.toml headroom --corner $$corner --samples 0 || exit 1; \
 	done > $(RECORDS)/headroom.log 2>&1; status=$$?; cat $(RECORDS)/headroom.log; exit $$status
 
-# the chain's short benches at corners off the sign-off grid
+# the chain's short benches and the drawn blocks' own at corners off the sign-off grid
 crossed: netlist layout
 	@mkdir -p $(RECORDS)
-	@for corner in $(CROSSED); do \
-	  for bench in gain linearity detect startup stability injection block_offset; do \
-	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
-	done > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
+	@signoff sim benches/crossed.toml gain linearity detect startup stability injection block_offset \
+	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
+	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
 
 # each averaging bench at typ with its time step as built and halved
 # only the layouts whose scripts exist, so a cell still being drawn does not stop the record
