@@ -61,7 +61,7 @@ source-cm: netlist layout
 offset-corners: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in slow fast; do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 || exit 1; \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 4 || exit 1; \
 	done > $(RECORDS)/offset-corners.log 2>&1; status=$$?; cat $(RECORDS)/offset-corners.log; exit $$status
 
 # gain-code changes at slow and fast: the new shunt must lead the new tap,
@@ -76,7 +76,7 @@ gain-change: netlist layout
 gain-mismatch: netlist layout
 	@mkdir -p $(RECORDS)
 	@for corner in slow fast; do \
-	  signoff sim $(CONFIG) gain --corner $$corner --samples 30 || exit 1; \
+	  signoff sim $(CONFIG) gain --corner $$corner --samples 30 -j 4 || exit 1; \
 	done > $(RECORDS)/gain-mismatch.log 2>&1; status=$$?; cat $(RECORDS)/gain-mismatch.log; exit $$status
 
 # output-stage vds - vdsat of both OTAs at full scale, every corner
