@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and
 calculation only. Every finding is listed below with the case that fails, its
 severity, the fix taken and the bench, row or run that covers it. A second
-reading of the plan added cases R1 to R3 after the first cut was built.
+reading of the plan added cases R1 to R3 after the first cut was built, and a
+reading of the first chain's netlists and runs added C1 to C5 before the core
+was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +43,12 @@ reading of the plan added cases R1 to R3 after the first cut was built.
        so ripple exceeds 5 mV and a single sampled pin misses settling.
      - serious
      - G lowered to 1. The settling and detect_typ benches average the pins
-       over whole LO cycles. No passive pole at R1, because the lowpass stays
-       first order.
+       over whole LO cycles. After three recorded attempts the fast corner
+       still missed (5.81 mV, then 5.00 mV with the resized ota_lp), so R1 is
+       now split in halves with 0.37 pF across the midpoints. That pole sits
+       at 0.3 to 0.8 MHz over the corners and adds at most 1.9 deg and
+       0.005 dB at 10 kHz, so the transfer stays first order in its band
+       (doc/notes/ripple-fast-attempts.md).
      - Stretch row ripple (I and Q mode, in phase and in quadrature); row
        settling with the input at 0 and at 45 degrees, at every corner.
    * - DR4
@@ -142,3 +148,57 @@ reading of the plan added cases R1 to R3 after the first cut was built.
        modes.
      - Row detect; tests/measure_test.tcl (inverted and 3.6 deg late Q
        cases).
+   * - C1
+     - ota_if and ota_lp each held two 0 V loop-break sources at their
+       outputs, so the drawn ota_lp could not match its schematic and a
+       product cell held ideal elements.
+     - serious
+     - The sources are gone. The stability bench instantiates both OTAs, wires
+       the gain network, mixer and lowpass network around them and breaks the
+       differential loops at the OTA pins. The common-mode margins come from
+       the response to each vcm pin, because the CMFB loops close inside the
+       cells (doc/notes/stability-loop-break.md). The differential margins
+       are unchanged to 0.01 deg; the IF common-mode margins read 6 to 13 deg
+       lower than the in-cell break.
+     - Rows if_margin, if_cm_margin, lp_margin and lp_cm_margin at every
+       corner, on the extracted ota_lp; ``signoff run signoff/ota_lp.toml``
+       (LVS).
+   * - C2
+     - A 20 ns maximum step biased every LO-cycle average by about 0.15% of
+       FS, most of detect_typ's 0.23%.
+     - serious
+     - Each averaging bench takes its step from a parameter. settling and
+       detect_typ run at 10 ns, and detect_typ starts near its final state.
+       Halving the step moves no figure by a tenth of its margin
+       (doc/notes/averaging-time-step.md).
+     - ``make timestep`` at typ, recorded in doc/runs/timestep.log.
+   * - C3
+     - At fast and full scale the output-stage NMOS of both OTAs sat at or
+       below vdsat (ota_if M5, M6 at -9 mV, ota_lp M5, M6 at -7 mV).
+     - minor
+     - ota_lp's loads and output devices were moved to L = 3 um with 4.4
+       times their W/L (71 mV at fast). ota_if is not mended: three sizings
+       that reached 50 mV cost its 50 dB open-loop gain or its output common
+       mode (doc/notes/ota-output-headroom.md), so it stays on the pending
+       list as headroom_ota_if.
+     - ``make headroom`` at every corner, recorded in doc/runs/headroom.log.
+   * - C4
+     - vcm drifts from 0.30 to 0.40 V at corners that pair process, supply,
+       temperature and passives differently from the three sign-off
+       corners.
+     - minor
+     - The short benches and the drawn blocks' own benches run at five
+       crossed corners. Every row holds there except start-up at ss, 1.08 V,
+       -40 C with best-case passives, where ota_lp's output common mode
+       settles 26 mV above vcm and is counted as never settled; it is listed
+       as crossed_startup_slow_cold_bcs (doc/notes/crossed-corners.md).
+     - ``make crossed``, recorded in doc/runs/crossed.log.
+   * - C5
+     - A first stage latched by the cross-coupled pair would leave the common
+       modes at vcm and pass the start-up check.
+     - minor
+     - The startup bench also counts a differential output (ifp - ifn or
+       outp - outn) that ends more than 20 mV from zero as never settled, at
+       0 dB and 18 dB, with a 0.2 mV source offset standing in for mismatch
+       so that a latch has a side to fall to.
+     - Row startup at every corner.
