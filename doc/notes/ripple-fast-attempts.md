@@ -2,11 +2,11 @@
 
 At a quadrature input the mixer output steps by twice the IF amplitude at every LO edge, and the first-order lowpass passes about G fc/f of those steps at 1 and 2 MHz. At fast, where rhigh and cap_cmim are at their low end and fc is near 17 kHz, the stretch row read 5.81 mV p-p against 5 mV (3.36 at typ, 2.05 at slow).
 
-R1 is now drawn as two halves with 0.37 pF across the two midpoints. The capacitor and the halves in parallel (0.4 Mohm) form a real pole ahead of the summing nodes, which removes most of the LO-rate steps before they reach ota_lp. The ripple is met at every corner, and every other row stays within its limit at every corner.
+R1 is now drawn as two halves with 0.37 pF across the two midpoints. The capacitor and the halves in parallel (0.4 Mohm) form a real pole ahead of the summing nodes, which removes most of the LO-rate steps before they reach ota_lp. The ripple now reads 0.72, 0.32 and 1.77 mV p-p at typ, slow and fast, and every other row stays within its limit at every corner.
 
 ## Attempts
 
-Each change to spice/lpf.spice was simulated in a copy of the tree that differed from it in that file alone, with the cells as they stood before merge commit c4baf4a (all schematic, ota_lp before its output stage was resized), by `signoff sim signoff/noaquad.toml ripple|settling|noise --corner X`. All figures come from the schematic. Settling ran with the 10 ns step of doc/notes/averaging-time-step.md, and the first row's settling figure at typ comes from `make timestep`. Its slow and fast figures were not rerun at 10 ns.
+Each change to spice/lpf.spice was simulated in a copy of the tree that differed from it in that file alone, with the cells as they stood before merge commit c4baf4a (all schematic, ota_lp before its output stage was resized), by `signoff sim signoff/noaquad.toml ripple|settling|noise --corner X`. All figures come from the schematic. Settling ran with the 10 ns step of doc/notes/averaging-time-step.md, and the first row's settling figure at typ comes from `make timestep` on those cells. Its slow and fast figures were not rerun at 10 ns.
 
 | lowpass | ripple typ, slow, fast (mV p-p) | settling typ, slow, fast (%) | noise typ, slow, fast (uVrms) |
 |---|---|---|---|
