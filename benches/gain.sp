@@ -7,10 +7,6 @@ noaquad gain: IF amplifier gain and phase at 1 MHz for the four codes, LO static
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
-* some mismatch samples at slow find no operating point without a shunt on
-* the megohm lowpass nodes; 1e12 ohm loads them by a millionth
-.option rshunt=1e12
-
 .control
 set num_threads=1
 echo "# code gain_db phase_deg" > gain_points.txt

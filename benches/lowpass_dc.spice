@@ -3,12 +3,9 @@
 * deck's own .control block runs after this one and reads $gain_lp,
 * $out_zero and $chain_dc; the last operating point stays the current plot.
 
-* At slow the operating point with the extracted mixer does not converge, and
-* ngspice then takes a 10 us transient, which leaves the lowpass unsettled and
-* read G = -0.30. 1 Tohm from every node lets the operating point converge and
-* loads the 1.6 Mohm nodes by a millionth. A fallback, if one is still needed,
-* runs for 1 ms, long enough to settle the lowpass, or stops the run.
-.option rshunt=1e12
+* A 10 us transient fallback leaves the lowpass unsettled (it read G = -0.30
+* at slow), so a fallback, if one is still needed, runs for 1 ms, long enough
+* to settle the lowpass, or stops the run.
 
 .control
 set num_threads=1

@@ -105,12 +105,12 @@ C {lab_pin.sym} 180 -260 0 0 {name=l35 lab=an}
 C {lab_pin.sym} 220 -230 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 220 -260 0 1 {name=l37 lab=vss}
 T {miller compensation} 250 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=M9 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=M9 l=0.5u w=5.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 -80 0 0 {name=l38 lab=cmn}
 C {lab_pin.sym} -280 -50 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -280 -80 0 1 {name=l40 lab=vss}
 T {cmfb sink: about 13 uA, up to 80 uA to pull the outputs down at start-up} -250 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M10 l=0.5u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M10 l=0.5u w=5.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -80 0 0 {name=l41 lab=cmn}
 C {lab_pin.sym} 220 -50 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 220 -80 0 1 {name=l43 lab=vss}
