@@ -96,7 +96,7 @@ crossed: netlist layout
 
 # each averaging bench at typ with its time step as built and halved
 # only the layouts whose scripts exist, so a cell still being drawn does not stop the record
-AVERAGING := linearity detect detect_typ settling ripple offset
+AVERAGING := linearity detect detect_typ settling settling_45 ripple offset
 timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \

@@ -49,8 +49,9 @@ was drawn.
        at 0.3 to 0.8 MHz over the corners and adds at most 1.9 deg and
        0.005 dB at 10 kHz, so the transfer stays first order in its band
        (doc/notes/ripple-fast-attempts.md).
-     - Stretch row ripple (I and Q mode, in phase and in quadrature); row
-       settling with the input at 0 and at 45 degrees, at every corner.
+     - Stretch row ripple (I and Q mode, in phase and in quadrature); rows
+       settling (input at 0 degrees) and settling_45 (45 degrees), at every
+       corner.
    * - DR4
      - Gains that leave out the 1 kohm source are 10% high.
      - minor

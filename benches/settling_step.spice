@@ -1,0 +1,43 @@
+* 20 to 40 mV amplitude step at 18 dB with the input at $phase, which the
+* deck sets in a .control block ahead of this file
+.param amp=20m phi=0 dcin=0 srccm=0.35 code1=1 code0=1 iqsel=0 fif=1meg
+.param rampfrom=1 tramp=1n stepamp=20m tstep=5u
+.param next1=0 next0=0 tcode=1
+
+* largest transient time step
+.param max_step=10n
+.csparam max_step={max_step}
+
+* lowpass started near its 20 mV average, with the summing nodes at the
+* common mode so each capacitor holds the right charge; 5 us before the
+* step is then enough, and the start error decays with the rest
+.param start_p=0.35 start_n=0.35 start_cm=0.35
+.ic v(outp)={start_p} v(outn)={start_n} v(xdut.xlp.sump)={start_cm} v(xdut.xlp.sumn)={start_cm}
+
+.control
+set num_threads=1
+
+alterparam amp=20m
+let common = (v(outp) + v(outn)) / 2
+set common = "$&common"
+alterparam start_cm = $common
+
+* pins 150 us after the step against the final value from the mixer average,
+* with the input at the phase that the deck sets
+let start = -2 / pi * $chain_dc * 20m * cos($phase * pi / 180)
+let start_p = $common + start / 2
+let start_n = $common - start / 2
+alterparam start_p = $&start_p
+alterparam start_n = $&start_n
+alterparam phi=$phase
+reset
+tran 10n 156u 0 $&max_step
+let vout = v(outp) - v(outn)
+let vmix = v(xdut.mxp) - v(xdut.mxn)
+meas tran out_start avg vout from=1u to=3u
+meas tran out_150 avg vout from=154u to=156u
+meas tran mix_final avg vmix from=154u to=156u
+let final = $gain_lp * mix_final + $out_zero
+let error_pct = 100 * abs(out_150 - final) / abs(final)
+echo "error_pct = $&error_pct"
+.endc

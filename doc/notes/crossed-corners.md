@@ -9,3 +9,5 @@ Every row of those benches holds at every crossing except start-up at slow_cold_
 vcm falls to 0.302 V there, because it is a current times an rppd plus a gate-source difference, and the bcs resistors read low while the cold PMOS difference is small. ota_lp's output common mode settles at 0.328 V, 26 mV above vcm, and the start-up check counts any common mode more than 20 mV from vcm as never settled (40 us against 20). The output is settled and not latched. The differential outputs end within 1.6 mV of zero.
 
 The CMFB of ota_lp steers only the sink M9, M10 (about 9 uA of the 55 uA in each output branch), so its loop gain is low and the output common mode follows any mismatch between the PMOS source and the mirrored M5 current. The earlier output stage (30u/4.5u) sat near triode at a low output, which pulled its current down and helped the CMFB. The resized one (87u/3u) stays in saturation with 50 mV to spare, so the same crossing read 10.6 mV with the earlier sizes (schematic, `signoff sim benches/crossed.toml startup --corner slow_cold_bcs --schematic`) and 26.3 mV now. A CMFB that steers a larger share of the output current would mend it, but it changes the drawn cell. The case is listed as crossed_startup_slow_cold_bcs in signoff/pending.
+
+After this record the CMFB sinks M9, M10 were widened from 5.3 to 5.6 um to centre the extracted ota_lp's output common mode at the sign-off corners, where the extraction had raised it (the slow corner read 20.2 mV against the 20 mV window). That moved the common mode after start-up by −3.6 to −3.9 mV at typ, slow and fast (`signoff sim signoff/noaquad.toml startup --corner typ,slow,fast`, extracted core: +3.1, +16.3 and −8.7 mV). The crossed record was not run again.
