@@ -1,4 +1,5 @@
 mixer injection: DC output of the quad from charge injection with the IF at rest
+.include $ROOT/spice/lpf.spice
 .param vcm=0.35 tmax=1n
 .csparam tmax={tmax}
 
@@ -30,9 +31,8 @@ rlob lob_src lob 100
 
 xdut vdd 0 ifp ifn mxp mxn lo lob mixer
 
-* lowpass input resistors into its virtual ground
-xr1p mxp vcm 0 rhigh w=0.5u l=541u b=0 m=1
-xr1n mxn vcm 0 rhigh w=0.5u l=541u b=0 m=1
+* lowpass network, its summing nodes and outputs at the virtual ground
+xnet 0 mxp mxn vcm vcm vcm vcm lpf_network
 
 .control
 set num_threads=1

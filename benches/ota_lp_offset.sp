@@ -1,4 +1,5 @@
 ota_lp offset: input-referred DC offset of the lowpass OTA in its filter loop
+.include $ROOT/spice/lpf.spice
 .param dcin=0
 
 * supply, bias current and common mode as the chain gives them
@@ -12,13 +13,8 @@ vsn srcn 0 dc {0.35 - dcin/2}
 rsp srcp mxp 2k
 rsn srcn mxn 2k
 
-* lowpass loop of the chain: R1 = R2 = 1.6 Mohm, 10 pF across R2
-xr1p mxp sump 0 rhigh w=0.5u l=541u b=0 m=1
-xr1n mxn sumn 0 rhigh w=0.5u l=541u b=0 m=1
-xr2p outp sump 0 rhigh w=0.5u l=541u b=0 m=1
-xr2n outn sumn 0 rhigh w=0.5u l=541u b=0 m=1
-xc2p outp sump cap_cmim w=55.1u l=55.1u m=2
-xc2n outn sumn cap_cmim w=55.1u l=55.1u m=2
+* lowpass loop of the chain
+xnet 0 mxp mxn sump sumn outp outn lpf_network
 
 xdut vdd 0 sumn sump outp outn vcm ib ota_lp
 

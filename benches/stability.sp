@@ -1,4 +1,5 @@
 noaquad stability: IF and lowpass loop gains, broken in the deck at the OTA output pins
+.include $ROOT/spice/lpf.spice
 .param code1=0 code0=0
 
 * supply and bias
@@ -27,18 +28,8 @@ xmix vdd 0 ifp ifn mxp mxn lo lob mixer
 xcwmp mxp 0 cparasitic c=15f
 xcwmn mxn 0 cparasitic c=15f
 
-* lowpass network as in lpf
-xr1pa mxp lpmidp 0 rhigh w=0.5u l=270.5u b=0 m=1
-xr1pb lpmidp lpsump 0 rhigh w=0.5u l=270.5u b=0 m=1
-xr1na mxn lpmidn 0 rhigh w=0.5u l=270.5u b=0 m=1
-xr1nb lpmidn lpsumn 0 rhigh w=0.5u l=270.5u b=0 m=1
-xcx lpmidp lpmidn cap_cmim w=15.6u l=15.6u m=1
-xr2p outp lpsump 0 rhigh w=0.5u l=541u b=0 m=1
-xr2n outn lpsumn 0 rhigh w=0.5u l=541u b=0 m=1
-xc2p outp lpsump cap_cmim w=55.1u l=55.1u m=2
-xc2n outn lpsumn cap_cmim w=55.1u l=55.1u m=2
-xcwp lpsump 0 cparasitic c=20f
-xcwn lpsumn 0 cparasitic c=20f
+* lowpass network of lpf
+xlpnet 0 mxp mxn lpsump lpsumn outp outn lpf_network
 xotalp vdd 0 lpsumn lpsump lpoutp lpoutn vcmlp ib_lp ota_lp
 
 * output load

@@ -1,5 +1,12 @@
 * lpf: inverting active-RC lowpass, first order in band, G = -R2/R1 = -1
 .subckt lpf vdd vss mxp mxn outp outn vcm ib
+xnet vss mxp mxn sump sumn outp outn lpf_network
+xota vdd vss sumn sump outp outn vcm ib ota_lp
+.ends lpf
+
+* lpf_network: the lowpass's resistors and capacitors around ota_lp, shared
+* with the stability bench, which breaks the loop at the OTA pins
+.subckt lpf_network vss mxp mxn sump sumn outp outn
 
 * input resistors, one rhigh unit each (1.6 Mohm) drawn as two halves
 xr1pa mxp midp vss rhigh w=0.5u l=270.5u b=0 m=1
@@ -21,6 +28,4 @@ xc2n outn sumn cap_cmim w=55.1u l=55.1u m=2
 * wire loads of the long resistor runs on the summing nodes
 xcwp sump vss cparasitic c=20f
 xcwn sumn vss cparasitic c=20f
-
-xota vdd vss sumn sump outp outn vcm ib ota_lp
-.ends lpf
+.ends lpf_network

@@ -37,7 +37,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -160 0 0 {name=M2 l=1u w=40u ng=4 m=1 model
 C {lab_pin.sym} -1020 -160 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} -980 -160 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} -980 -130 0 1 {name=l13 lab=an}
-T {first-stage loads} -950 -170 0 0 0.2 0.2 {}
+T {as M1, own instance} -950 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1230 -220 0 1 {name=l14 lab=tail}
 N -1230 -270 -1230 -220 {lab=tail}
 N -1230 -220 -1480 -220 {lab=tail}
@@ -72,7 +72,7 @@ C {lab_pin.sym} -1500 410 0 1 {name=l24 lab=ap}
 T {bypass: damps the first-stage common-mode loop} -1460 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1000 440 0 0 {name=CFN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1000 410 0 1 {name=l25 lab=an}
-T {second stage} -960 430 0 0 0.2 0.2 {}
+T {as CFP, own instance} -960 430 0 0 0.2 0.2 {}
 N -1500 310 -1500 340 {lab=cmx}
 N -1500 340 -1000 340 {lab=cmx}
 N -1000 340 -1000 310 {lab=cmx}
@@ -85,12 +85,12 @@ N -1540 500 -1500 500 {lab=cmx}
 N -1540 340 -1540 180 {lab=cmx}
 N -1540 180 -1540 180 {lab=cmx}
 T {output stage} -360 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 0 {name=M7 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 0 {name=M7 l=0.5u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -470 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} -280 -440 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -320 -440 0 0 {name=l28 lab=ib}
 T {second-stage source, 66 uA} -250 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M8 l=0.5u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M8 l=0.5u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 220 -440 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 180 -440 0 0 {name=l31 lab=ib}
@@ -104,17 +104,17 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M6 l=3u w=87u ng=29 m=1 model=
 C {lab_pin.sym} 180 -260 0 0 {name=l35 lab=an}
 C {lab_pin.sym} 220 -230 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 220 -260 0 1 {name=l37 lab=vss}
-T {miller compensation} 250 -270 0 0 0.2 0.2 {}
+T {as M5, own instance} 250 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=M9 l=0.5u w=5.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 -80 0 0 {name=l38 lab=cmn}
 C {lab_pin.sym} -280 -50 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -280 -80 0 1 {name=l40 lab=vss}
-T {cmfb sink: about 13 uA, up to 80 uA to pull the outputs down at start-up} -250 -90 0 0 0.2 0.2 {}
+T {cmfb sink: 5.6x the cmfb diode, about 10 uA, up to 56 uA to pull the outputs down at start-up} -250 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=M10 l=0.5u w=5.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -80 0 0 {name=l41 lab=cmn}
 C {lab_pin.sym} 220 -50 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 220 -80 0 1 {name=l43 lab=vss}
-T {estimated wire loads} 250 -90 0 0 0.2 0.2 {}
+T {as M9, own instance} 250 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -350 0 1 {name=l44 lab=outp}
 N -280 -410 -280 -350 {lab=outp}
 N -280 -350 -280 -290 {lab=outp}
@@ -204,7 +204,7 @@ C {lab_pin.sym} -300 410 0 1 {name=l66 lab=outp}
 T {Miller cap, 8 pF, about 3 MHz crossover} -260 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 380 0 0 {name=CCN model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 410 0 1 {name=l67 lab=outn}
-T {common-mode feedback} 240 370 0 0 0.2 0.2 {}
+T {as CCP, own instance} 240 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 350 0 1 {name=l68 lab=zp}
 N -300 250 -300 350 {lab=zp}
 C {lab_pin.sym} 200 350 0 1 {name=l69 lab=zn}

@@ -67,10 +67,16 @@ from .noise with the LO static: the IF amplifier's baseband share is taken
 out and its density at the LO's odd harmonics is folded back in, and the
 source resistors' noise is counted.
 
-The drawn blocks' own rows, from the same run on their extracted layouts at
-typ over 30 mismatch samples: ota_lp's input-referred offset in its lowpass
-loop is −1.86 to +1.71 mV (limit ±3 mV), and the mixer's DC output from
-charge injection, referred to the chain input, is under 1 uV (limit ±300 uV).
+The drawn blocks' own rows come from `signoff run signoff/ota_lp.toml` and
+`signoff run signoff/mixer.toml` on this tree, on their extracted layouts at
+typ over 30 mismatch samples, with both benches loading the cell with the
+lowpass network of spice/lpf.spice: ota_lp's input-referred offset in its
+lowpass loop is −2.67 to +2.72 mV (limit ±3 mV), and the mixer's DC output
+from charge injection, referred to the chain input, is under 1 uV (limit
+±300 uV). The ota_lp figure read −1.86 to +1.71 mV in the run above, when its
+bench drew R1 as one unit; the extra instances of the network change every
+later mismatch draw, so the two are different sets of 30 samples, and the
+row keeps only a thin margin.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. Among them: ota_if's output stage keeps less than 50 mV of
