@@ -7,7 +7,7 @@ The injection row of signoff/mixer.toml holds the extracted quad alone with the 
 | node | source or load |
 |---|---|
 | ifp, ifn | vcm (0.35 V) through one side of ota_if's closed-loop output impedance at 18 dB: 82 Ω, then 14.8 uH in parallel with 2.2 kΩ, and 0.45 pF to ground |
-| mxp, mxn | R1 of the lowpass (rhigh, 1.6 MΩ) into an ideal 0.35 V virtual ground |
+| mxp, mxn | the lowpass network of spice/lpf.spice (R1 in two rhigh halves with 0.37 pF across the midpoints) with its summing nodes and outputs at an ideal 0.35 V virtual ground |
 | lo, lob | complementary pulses with 2 ns edges through 100 Ω, separated by lodrv's break-before-make gap |
 
 The impedance network was fitted to an .ac run of the ifamp schematic (typical corner, 18 dB, current driven into ifp and out of ifn). It gave 82, 125, 1050, 2190, 1760 and 1105 Ω at 1 kHz, 1, 10, 30, 100 and 300 MHz, and the network gives 82, 127, 910, 1950, 2100 and 1090 Ω.
@@ -29,3 +29,5 @@ The figure is about a thousand times below its share of the budget because the q
 ## Time step
 
 The transient runs with a 1 ns maximum step. With 0.5 ns (`--at tmax=0.5n`, typ, 30 samples) the row moved from −0.3728 to −0.3708 uV, a change of 0.002 uV against a tenth of the margin, about 30 uV.
+
+The figures above were made with R1 drawn as one rhigh unit. With the bench on the lowpass network, `signoff run signoff/mixer.toml` reads −0.411 to +0.315 uV at typ.
