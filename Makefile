@@ -44,8 +44,11 @@ build/xschem/%.spice: xschem/%.sch
 typ: netlist layout
 	tclsh scripts/typ.tcl $(CONFIG)
 
+# every tests/*_test.tcl, each on its own so one failure does not hide the rest
 test:
-	tclsh tests/measure_test.tcl
+	@status=0; for test in tests/*_test.tcl; do \
+	  echo "== $$test"; tclsh $$test || status=1; \
+	done; exit $$status
 
 signoff: netlist layout
 	signoff run $(CONFIG)
