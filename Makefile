@@ -13,7 +13,11 @@ comma := ,
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+DATASHEET_RUN ?= build/signoff
+DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
+
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
 
 all: netlist layout
 
@@ -104,6 +108,16 @@ timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
+
+# tables from the values.csv of a whole signoff run, plots from the files
+# that its benches left in their run folders
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet.in.md $(DATASHEET_RUN) "$(DATASHEET_LABEL)" doc/datasheet.md
+	gnuplot -e "run='$(DATASHEET_RUN)/noaquad/spec'; out='doc/images'" doc/plots.gp
+
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ota_lp.gds doc/images/ota_lp.png
+	$(PYTHON_EXE) layout/picture.py build/layout/mixer.gds doc/images/mixer.png
 
 clean:
 	rm -rf build

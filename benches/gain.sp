@@ -9,6 +9,7 @@ noaquad gain: IF amplifier gain and phase at 1 MHz for the four codes, LO static
 
 .control
 set num_threads=1
+set wr_singlescale
 echo "# code gain_db phase_deg" > gain_points.txt
 foreach code 0 1 2 3
   let high = floor($code / 2)
@@ -21,6 +22,13 @@ foreach code 0 1 2 3
   let gain_db = db(h)
   let phase_deg = 180 / pi * cph(h)
   echo "$code $&gain_db $&phase_deg" >> gain_points.txt
+
+  * sweep around the IF for the datasheet's plot
+  ac dec 20 100k 10meg
+  let h = (v(xdut.ifp) - v(xdut.ifn)) / (v(srcp) - v(srcn))
+  let gain_db = db(h)
+  let phase_deg = 180 / pi * cph(h)
+  wrdata gain_sweep_{$code}.txt gain_db phase_deg
 end
 .endc
 .end

@@ -40,4 +40,15 @@ meas tran mix_final avg vmix from=154u to=156u
 let final = $gain_lp * mix_final + $out_zero
 let error_pct = 100 * abs(out_150 - final) / abs(final)
 echo "error_pct = $&error_pct"
+
+* output over each LO cycle, from the step on, for the datasheet's plot
+echo "# time_us vout_v" > step_points.txt
+let cycle = 0
+while cycle < 151
+  let from = 5u + cycle * 1u
+  let to = from + 1u
+  meas tran cycle_avg avg vout from=$&from to=$&to
+  echo "$&cycle $&cycle_avg" >> step_points.txt
+  let cycle = cycle + 1
+end
 .endc

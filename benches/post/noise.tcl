@@ -30,6 +30,15 @@ foreach row $output {
     lappend density [list $f [expr {($own + $lp ** 2 * $folded) / ($k_chain * $shape) ** 2}]]
 }
 set power [measure::integrate $density 1.0 $band]
+
+# input-referred density for the datasheet's plot
+set file [open [file join $here noise_input_density.txt] w]
+puts $file "# f_hz density_nv_rthz"
+foreach row $density {
+    puts $file "[lindex $row 0] [expr {1e9 * sqrt([lindex $row 1])}]"
+}
+close $file
+
 puts "noise_k_chain = [format %.4g $k_chain]"
 puts "noise_band_hz = [format %.4g $band]"
 puts "noise_if_folded_nv = [format %.4g [expr {1e9 * sqrt($folded)}]]"
