@@ -14,6 +14,8 @@ LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
+.PHONY: sequencer sequencer-check sequencer-reset flow
+.DELETE_ON_ERROR:
 
 all: netlist layout
 
@@ -104,6 +106,39 @@ timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
+
+# sequencer builds for its Icarus benches and for the co-simulation, which
+# starts the sequencer at a chosen step so that each run ends after one sample
+LOGIC := build/logic
+SEQUENCER_RTL := rtl/noaquad_sequencer.sv
+MODEL_RTL := model/noaquad_model.sv
+COSIM_FIRST := 0 1 2
+IVERILOG := iverilog -g2012 -Wall
+
+sequencer: $(LOGIC)/sequencer_tb.vvp $(LOGIC)/sequencer_reset_tb.vvp \
+  $(patsubst %,$(LOGIC)/sequencer_first%.vvp,$(COSIM_FIRST))
+
+$(LOGIC)/sequencer_tb.vvp: benches/sequencer_tb.sv $(SEQUENCER_RTL) $(MODEL_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -o $@ $^
+
+$(LOGIC)/sequencer_reset_tb.vvp: benches/sequencer_reset_tb.sv $(SEQUENCER_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -o $@ $^
+
+$(LOGIC)/sequencer_first%.vvp: $(SEQUENCER_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -P noaquad_sequencer.FIRST_STEP=$* -o $@ $<
+
+sequencer-check: $(LOGIC)/sequencer_tb.vvp
+	vvp -n $<
+
+sequencer-reset: $(LOGIC)/sequencer_reset_tb.vvp
+	vvp -n $<
+
+# the stock OpenROAD flow into build/flow, slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build

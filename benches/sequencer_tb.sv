@@ -1,0 +1,287 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam int unsigned CLOCK_HZ = 1_000_000;
+  localparam int unsigned SETTLE_US = 200;
+  localparam real PERIOD_NS = 1.0e9 / CLOCK_HZ;
+  localparam real SETTLE_NS = SETTLE_US * 1.0e3;
+  localparam int STEPS = 6;
+
+  // pins {tshort, tinj, tq, iq} of each step, in order
+  function automatic logic [3:0] step_pins(input int step);
+    case (step)
+      0: return 4'b1000;
+      1: return 4'b1100;
+      2: return 4'b1101;
+      3: return 4'b0100;
+      4: return 4'b0111;
+      default: return 4'b0110;
+    endcase
+  endfunction
+
+  // Tester windows at 18 dB (code 11), on outp - outn in volts. The offset
+  // read is judged as read, every later step after its own offset read is
+  // taken off. The chain gain there is (2/pi)*8 = 5.09, so the offset row's
+  // 3 mV input-referred limit reads 15.3 mV. A held LO passes the 20 mV DC
+  // step at 8 x 20 mV = 160 mV, and a full injection reads the same less the
+  // IF's filtering. The near-zero window is a quarter of those 160 mV. The
+  // injection window allows 20% of IF filtering and 10% of level and gain
+  // error (0.72 to 1.1 of 160 mV), with the sign of two inverting stages.
+  localparam real CHAIN_GAIN = 2.0 / 3.14159265358979 * 8.0;
+  localparam real OFFSET_LIMIT = 3.0e-3 * CHAIN_GAIN;
+  localparam real NEAR_ZERO = 40.0e-3;
+  localparam real INJECTION_LOW = 0.72 * 160.0e-3;
+  localparam real INJECTION_HIGH = 1.1 * 160.0e-3;
+
+  function automatic real window_low(input int step);
+    case (step)
+      0: return -OFFSET_LIMIT;
+      3, 4: return INJECTION_LOW;
+      default: return -NEAR_ZERO;
+    endcase
+  endfunction
+
+  function automatic real window_high(input int step);
+    case (step)
+      0: return OFFSET_LIMIT;
+      3, 4: return INJECTION_HIGH;
+      default: return NEAR_ZERO;
+    endcase
+  endfunction
+
+  // parts: two good ones, then the bad ones and the step that must fail each
+  localparam int PARTS = 6;
+  function automatic string part_name(input int part);
+    case (part)
+      0: return "good";
+      1: return "good_edge";
+      2: return "lo_i_stopped";
+      3: return "lo_q_dead";
+      4: return "tq_stuck";
+      default: return "offset_high";
+    endcase
+  endfunction
+
+  function automatic int must_fail(input int part);
+    case (part)
+      2: return 1;
+      3: return 2;
+      4: return 4;
+      5: return 0;
+      default: return -1;
+    endcase
+  endfunction
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  logic tshort, tinj, tq, iq, busy, done, sample;
+
+  noaquad_sequencer #(.CLOCK_HZ(CLOCK_HZ), .SETTLE_US(SETTLE_US)) dut (
+    .clk(clk), .rst_n(rst_n), .start(start),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .iq(iq), .busy(busy), .done(done), .sample(sample)
+  );
+
+  // tester clock, rising a quarter period into each LO cycle
+  always #(PERIOD_NS / 2.0) clk = ~clk;
+
+  // LO as in benches/fixture.spice: lo_i high for the half period centred on
+  // each whole microsecond, lo_q a quarter period earlier
+  logic lo_i = 1'b0;
+  logic lo_q = 1'b0;
+  initial begin
+    #750;
+    forever begin
+      lo_i = ~lo_i;
+      #500;
+    end
+  end
+  initial begin
+    #500;
+    forever begin
+      lo_q = ~lo_q;
+      #500;
+    end
+  end
+
+  // parts at 18 dB with the input source at rest
+  real amp = 0.0;
+  real phase = 0.0;
+  real vout [PARTS];
+  real offset_read [PARTS];
+
+  noaquad_model part_good (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[0])
+  );
+
+  // inside every window: offset just under its limit, weak and slow injection
+  noaquad_model #(.V_OUT0(-0.95 * 3.0e-3 * CHAIN_GAIN), .TAU(25.7e-6), .K_INJ(0.8), .K_INJ_Q(0.1)) part_good_edge (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[1])
+  );
+
+  noaquad_model part_lo_i_stopped (
+    .amp(amp), .phase(phase), .lo_i(1'b1), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[2])
+  );
+
+  noaquad_model part_lo_q_dead (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(1'b0), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[3])
+  );
+
+  // the Q injection switch never closes, so the I one injects instead
+  noaquad_model part_tq_stuck (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(1'b0), .vout(vout[4])
+  );
+
+  noaquad_model #(.V_OUT0(1.05 * 3.0e-3 * CHAIN_GAIN)) part_offset_high (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[5])
+  );
+
+  int failures = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL at %0.3f us: %s", $realtime / 1.0e3, message);
+  endtask
+
+  // every output known once reset has been applied
+  always @(posedge clk)
+    if ($realtime > PERIOD_NS && (^{tshort, tinj, tq, iq, busy, done, sample}) === 1'bx)
+      fail("an output is unknown");
+
+  // a step starts when its pins change, and its pins hold until its sample ends
+  realtime step_start = 0.0;
+  logic [3:0] pins_now;
+  assign pins_now = {tshort, tinj, tq, iq};
+  always @(pins_now) begin
+    step_start = $realtime;
+    if (sample)
+      fail("pins changed during a sample");
+  end
+
+  int samples = 0;
+  logic [STEPS-1:0] flagged [PARTS];
+
+  always @(posedge sample) begin
+    int step;
+    realtime settled;
+    step = samples;
+    samples++;
+    settled = $realtime - step_start;
+
+    if (step >= STEPS) begin
+      fail("a sample beyond the last step");
+    end else begin
+      if (pins_now !== step_pins(step))
+        fail($sformatf("step %0d has pins %b, not %b", step, pins_now, step_pins(step)));
+      if (!busy)
+        fail($sformatf("step %0d samples while not busy", step));
+      if (settled < 180.0e3 || settled < SETTLE_NS - 1.0 || settled > SETTLE_NS + 1.0)
+        fail($sformatf("step %0d settles %0.3f us", step, settled / 1.0e3));
+
+      // the tester strobes half a clock into the sample
+      #(PERIOD_NS / 2.0);
+      if (sample !== 1'b1)
+        fail($sformatf("step %0d sample shorter than half a clock", step));
+      for (int part = 0; part < PARTS; part++) begin
+        real reading;
+        if (step == 0)
+          offset_read[part] = vout[part];
+        reading = step == 0 ? vout[part] : vout[part] - offset_read[part];
+        flagged[part][step] = !(reading >= window_low(step) && reading <= window_high(step));
+        $display("step %0d pins %b part %-12s reads %9.3f mV, window %8.3f to %8.3f mV%s", step, pins_now,
+                 part_name(part), reading * 1.0e3, window_low(step) * 1.0e3, window_high(step) * 1.0e3,
+                 flagged[part][step] ? "  out" : "");
+      end
+      #(PERIOD_NS / 2.0 - 1.0);
+      if (sample !== 1'b1)
+        fail($sformatf("step %0d sample shorter than one clock", step));
+      #2.0;
+      if (sample !== 1'b0)
+        fail($sformatf("step %0d sample longer than one clock", step));
+    end
+  end
+
+  // verdict on the parts once a sequence is through
+  task automatic judge_parts();
+    for (int part = 0; part < PARTS; part++) begin
+      if (must_fail(part) < 0 && flagged[part] != '0)
+        fail($sformatf("good part %s fails steps %b", part_name(part), flagged[part]));
+      if (must_fail(part) >= 0 && !flagged[part][must_fail(part)])
+        fail($sformatf("bad part %s passes step %0d", part_name(part), must_fail(part)));
+    end
+  endtask
+
+  task automatic run_sequence(input int pass);
+    samples = 0;
+    foreach (flagged[part])
+      flagged[part] = '0;
+
+    // start for one clock
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    if (busy !== 1'b1 || done !== 1'b0)
+      fail($sformatf("sequence %0d: busy %b done %b after start", pass, busy, done));
+
+    // a start while busy is ignored
+    if (pass == 1) begin
+      #(100.0e3);
+      @(negedge clk);
+      start = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+    end
+
+    fork
+      begin
+        @(negedge busy);
+      end
+      begin
+        #(STEPS * (SETTLE_NS + 10.0 * PERIOD_NS));
+        fail($sformatf("sequence %0d: busy never fell", pass));
+      end
+    join_any
+    disable fork;
+
+    @(negedge clk);
+    if (samples != STEPS)
+      fail($sformatf("sequence %0d: %0d samples, not %0d", pass, samples, STEPS));
+    if (done !== 1'b1 || sample !== 1'b0 || pins_now !== 4'b0000)
+      fail($sformatf("sequence %0d: done %b sample %b pins %b after the last step", pass, done, sample, pins_now));
+    judge_parts();
+
+    // done holds, and nothing moves, until the next start
+    repeat (20) @(negedge clk);
+    if (done !== 1'b1 || busy !== 1'b0 || samples != STEPS || pins_now !== 4'b0000)
+      fail($sformatf("sequence %0d: idle moved", pass));
+  endtask
+
+  initial begin
+    foreach (flagged[part])
+      flagged[part] = '0;
+
+    // reset, then idle with every pin low
+    #(3.3 * PERIOD_NS);
+    if ({tshort, tinj, tq, iq, busy, done, sample} !== 7'b0)
+      fail("outputs not low in reset");
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    if ({tshort, tinj, tq, iq, busy, done, sample} !== 7'b0 || samples != 0)
+      fail("outputs not low in idle");
+
+    run_sequence(1);
+    run_sequence(2);
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,82 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set work [file join $root build tests sequencer]
+cd $root
+
+set passed 0
+set failed 0
+set failures {}
+
+proc check {name condition} {
+  global passed failed failures
+  if {[uplevel 1 [list expr $condition]]} {
+    incr passed
+  } else {
+    incr failed
+    lappend failures $name
+    puts "FAIL $name"
+  }
+}
+
+# a make target of the benches on a given RTL file, built into a folder of its own
+proc bench {target rtl folder} {
+  set status [catch {exec make -s $target SEQUENCER_RTL=$rtl LOGIC=$folder 2>@1} output]
+  return [list $status $output]
+}
+
+proc figure {output name} {
+  if {[regexp -line "^$name = (\\d+)$" $output -> value]} {
+    return $value
+  }
+  return ""
+}
+
+# the RTL with one of the patches in tests/cases applied
+proc patched {name} {
+  global root cases work
+  set folder [file join $work $name]
+  file delete -force $folder
+  file mkdir $folder
+  file copy [file join $root rtl noaquad_sequencer.sv] $folder
+  exec patch -s -p1 -d $folder < [file join $cases $name.patch]
+  return [file join $folder noaquad_sequencer.sv]
+}
+
+file delete -force $work
+
+# reset test: the design as built, then one output without reset
+lassign [bench sequencer-reset rtl/noaquad_sequencer.sv $work/built] status output
+check reset_built {$status == 0 && [figure $output unknowns] eq "0"}
+lassign [bench sequencer-reset $cases/sequencer_unreset.sv $work/unreset] status output
+check reset_unreset {$status == 0 && [figure $output unknowns] eq "1"}
+
+# a missing or garbled source, or a garbled build, fails with no figure
+lassign [bench sequencer-reset $cases/no_such_sequencer.sv $work/missing] status output
+check reset_missing {$status != 0 && [figure $output unknowns] eq ""}
+lassign [bench sequencer-reset $cases/sequencer_garbled.sv $work/garbled] status output
+check reset_garbled {$status != 0 && [figure $output unknowns] eq ""}
+file mkdir $work/truncated
+set channel [open $work/truncated/sequencer_reset_tb.vvp w]
+puts $channel "#! /usr/local/bin/vvp\n:ivl_version \"13.0\";\n:vpi_module"
+close $channel
+lassign [bench sequencer-reset rtl/noaquad_sequencer.sv $work/truncated] status output
+check reset_truncated_build {$status != 0 && [figure $output unknowns] eq ""}
+
+# self-checking bench: the design as built, then a sample one count early and
+# the two DC steps swapped
+lassign [bench sequencer-check rtl/noaquad_sequencer.sv $work/built] status output
+check check_built {$status == 0 && [figure $output failures] eq "0"}
+foreach name {sequencer_early_sample sequencer_steps_swapped} {
+  lassign [bench sequencer-check [patched $name] $work/$name] status output
+  set count [figure $output failures]
+  check $name {$status == 0 && $count ne "" && $count > 0}
+}
+lassign [bench sequencer-check $cases/sequencer_garbled.sv $work/garbled] status output
+check check_garbled {$status != 0 && [figure $output failures] eq ""}
+
+puts ""
+if {[llength $failures] > 0} {
+  puts "failed: [join $failures {, }]"
+}
+puts "sequencer: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
