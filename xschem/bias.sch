@@ -126,3 +126,28 @@ C {lab_pin.sym} 1550 150 0 1 {name=l82 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1700 120 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1700 90 0 1 {name=l83 lab=ib_lp}
 C {lab_pin.sym} 1700 150 0 1 {name=l84 lab=vss}
+C {opin.sym} -600 -160 0 0 {name=p7 lab=ib_injp}
+C {opin.sym} -600 -120 0 0 {name=p8 lab=ib_injn}
+T {test reference legs, 10 uA each, switched off in testmode outside injection} 1900 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -390 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1880 -360 0 0 {name=l86 lab=pgate}
+C {lab_pin.sym} 1920 -330 0 1 {name=l87 lab=pmid4}
+C {lab_pin.sym} 1920 -360 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -220 0 0 {name=MP4C l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -250 0 1 {name=l89 lab=pmid4}
+C {lab_pin.sym} 1880 -220 0 0 {name=l90 lab=iref}
+C {lab_pin.sym} 1920 -190 0 1 {name=l91 lab=ib_injp}
+C {lab_pin.sym} 1920 -220 0 1 {name=l92 lab=pmid4}
+T {sources into the plus tap at 0.36 V} 1840 -175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 120 0 0 {name=MN5C l=2u w=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 90 0 1 {name=l93 lab=ib_injn}
+C {lab_pin.sym} 1880 120 0 0 {name=l94 lab=ncas}
+C {lab_pin.sym} 1920 150 0 1 {name=l95 lab=nmid5}
+C {lab_pin.sym} 1920 120 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 260 0 0 {name=MN5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 230 0 1 {name=l97 lab=nmid5}
+C {lab_pin.sym} 1880 260 0 0 {name=l98 lab=ngate}
+C {lab_pin.sym} 1920 290 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1920 260 0 1 {name=l100 lab=vss}
+T {sinks from the minus tap at 0.34 V} 1840 305 0 0 0.2 0.2 {}

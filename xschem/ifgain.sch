@@ -19,11 +19,11 @@ C {ipin.sym} -400 -270 0 0 {name=p12 lab=tap8}
 C {ipin.sym} -400 -240 0 0 {name=p13 lab=shunt1}
 C {ipin.sym} -400 -210 0 0 {name=p14 lab=shunt2}
 C {ipin.sym} -400 -180 0 0 {name=p15 lab=shunt4}
-T {input resistors: Rin = 9k, source 1k completes Ru} -160 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -520 0 0 {name=RINP w=2e-6 l=69.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {input resistors: Rin = 9k less 69 ohm for the series test switch at typ, source 1k completes Ru} -160 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -520 0 0 {name=RINP w=2e-6 l=68.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -550 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -100 -490 0 1 {name=l2 lab=sump}
-C {sg13g2_pr/rppd.sym} 0 -520 0 0 {name=RINN w=2e-6 l=69.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -520 0 0 {name=RINN w=2e-6 l=68.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -550 0 1 {name=l3 lab=inn}
 C {lab_pin.sym} 0 -490 0 1 {name=l4 lab=sumn}
 T {ladder units: Ru = 10k, 3u x 115.6u (347 um2) for 0.03 dB ratio at 3 sigma} -160 -460 0 0 0.2 0.2 {}
