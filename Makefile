@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: sequencer sequencer-check sequencer-reset flow
 .DELETE_ON_ERROR:
 
-all: netlist layout
+all: netlist layout sequencer
 
 netlist: $(NETLISTS)
 
@@ -43,7 +43,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 # every bench at the typical corner, one at a time, with one table of rows
-typ: netlist layout
+typ: netlist layout sequencer
 	tclsh scripts/typ.tcl $(CONFIG)
 
 # every tests/*_test.tcl, each on its own so one failure does not hide the rest
@@ -52,7 +52,7 @@ test:
 	  echo "== $$test"; tclsh $$test || status=1; \
 	done; exit $$status
 
-signoff: netlist layout
+signoff: netlist layout sequencer
 	signoff run $(CONFIG)
 
 # slow corner with the source common mode at 0.38 V

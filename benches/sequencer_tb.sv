@@ -20,14 +20,16 @@ module sequencer_tb;
     endcase
   endfunction
 
-  // Tester windows at 18 dB (code 11), on outp - outn in volts. The offset
-  // read is judged as read, every later step after its own offset read is
-  // taken off. The chain gain there is (2/pi)*8 = 5.09, so the offset row's
-  // 3 mV input-referred limit reads 15.3 mV. A held LO passes the 20 mV DC
-  // step at 8 x 20 mV = 160 mV, and a full injection reads the same less the
-  // IF's filtering. The near-zero window is a quarter of those 160 mV. The
-  // injection window allows 20% of IF filtering and 10% of level and gain
-  // error (0.72 to 1.1 of 160 mV), with the sign of two inverting stages.
+  // Tester windows at 18 dB (code 11), on outp - outn in volts. The two
+  // injections are judged after the part's own offset read is taken off,
+  // every other step as read. The chain gain there is (2/pi)*8 = 5.09, so
+  // the offset row's 3 mV input-referred limit reads 15.3 mV. A held LO
+  // passes the 20 mV DC step at 8 x 20 mV = 160 mV, and a full injection
+  // reads the same less the IF's filtering. The near-zero window is a
+  // quarter of those 160 mV, which leaves a good part its largest offset and
+  // 25 mV more. The injection window allows 20% of IF filtering and 10% of
+  // level and gain error (0.72 to 1.1 of 160 mV), with the sign of two
+  // inverting stages.
   localparam real CHAIN_GAIN = 2.0 / 3.14159265358979 * 8.0;
   localparam real OFFSET_LIMIT = 3.0e-3 * CHAIN_GAIN;
   localparam real NEAR_ZERO = 40.0e-3;
@@ -193,7 +195,7 @@ module sequencer_tb;
         real reading;
         if (step == 0)
           offset_read[part] = vout[part];
-        reading = step == 0 ? vout[part] : vout[part] - offset_read[part];
+        reading = (step == 3 || step == 4) ? vout[part] - offset_read[part] : vout[part];
         flagged[part][step] = !(reading >= window_low(step) && reading <= window_high(step));
         $display("step %0d pins %b part %-12s reads %9.3f mV, window %8.3f to %8.3f mV%s", step, pins_now,
                  part_name(part), reading * 1.0e3, window_low(step) * 1.0e3, window_high(step) * 1.0e3,

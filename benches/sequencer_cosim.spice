@@ -1,0 +1,90 @@
+* noaquad driven by the sequencer in d_cosim, read at one sample pulse
+* a deck sets the model sequencer (d_cosim, the sequencer started at its step)
+* and first_tshort first_tinj first_tq first_iq (the step's pins) and
+* window_low_mv window_high_mv (the tester's window for the reading)
+
+* supply, reference, IF source at rest, LO, gain pins at 18 dB and output load
+* as in benches/fixture.spice
+vdd vdd 0 dc {vdd}
+iref iref 0 dc 10u
+vsp srcp 0 dc 0.35
+vsn srcn 0 dc 0.35
+rsp srcp inp 1k
+rsn srcn inn 1k
+vloi loi_src 0 dc 0 pulse(0 {vdd} 0.749u 2n 2n 498n 1u)
+vloq loq_src 0 dc 0 pulse(0 {vdd} 0.499u 2n 2n 498n 1u)
+rloi loi_src lo_i 100
+rloq loq_src lo_q 100
+vg1 g1_src 0 dc {vdd}
+vg0 g0_src 0 dc {vdd}
+rg1 g1_src g1 100
+rg0 g0_src g0 100
+rlp outp 0 100k
+rln outn 0 100k
+clp outp 0 5p
+cln outn 0 5p
+
+* tester: a 1 MHz clock on lo_i's edges, so that it adds no breakpoints.
+* Reset is held across the first clock edge, because Icarus sees no falling
+* edge on a reset that is low from the start. start spans the edge at 1.75 us.
+vclk clk 0 dc 0 pulse(0 {vdd} 0.749u 2n 2n 498n 1u)
+vrst rst_n 0 dc 0 pwl(0 0 1.249u 0 1.251u {vdd})
+vstart start 0 dc 0 pwl(0 0 1.249u 0 1.251u {vdd} 2.249u {vdd} 2.251u 0)
+
+* One threshold and no band: a clock passing through the unknown state gives
+* Icarus two rising edges (0 to x and x to 1), and the count would run double.
+.model tester_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+ain [clk rst_n start] [clk_d rst_d start_d] tester_in
+aseq [clk_d rst_d start_d] [tshort_d tinj_d tq_d iq_d busy_d done_d sample_d] sequencer
+
+* test pins at vdd levels with 2 ns edges and 100 ohm, as the fixture drives them
+.model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
+aout [tshort_d tinj_d tq_d iq_d busy_d done_d sample_d] [tsh_src tin_src tqs_src iq_src busy done sample] pin_out
+rtsh tsh_src tshort 100
+rtin tin_src tinj 100
+rtqs tqs_src tq 100
+riq iq_src iq 100
+
+xdut vdd 0 inp inn lo_i lo_q iq g1 g0 tshort tinj tq iref outp outn vcm noaquad
+
+.csparam first_tshort={first_tshort} first_tinj={first_tinj} first_tq={first_tq} first_iq={first_iq}
+.csparam window_low_mv={window_low_mv} window_high_mv={window_high_mv} vdd_level={vdd}
+
+.control
+set num_threads=1
+
+* XSPICE devices cut trtol to 1, which more than doubles the time steps of
+* the chain; xtrtol keeps the 7 of every other bench. The loose tolerances
+* and the 100 ns step read the same as the project's own set to within
+* 0.03 mV (doc/notes/sequencer-cosim-cost.md) at a quarter of the cost.
+set xtrtol=7
+option reltol=2e-3 abstol=1e-9 chgtol=1e-12 vntol=1e-5
+
+* the sample comes 200 us after the step starts at the 1.75 us clock edge
+tran 10n 203u 0 100n
+
+let half = vdd_level / 2
+meas tran t_step when v(busy)=$&half rise=1
+meas tran t_sample when v(sample)=$&half rise=1
+let settle_us = 1e6 * (t_sample - t_step)
+
+* pins at the middle of the sample, and the outputs averaged over it: one
+* clock, which is one whole LO cycle
+let t_read = t_sample + 0.5u
+let t_end = t_sample + 1u
+meas tran pin_tshort find v(tshort) at=$&t_read
+meas tran pin_tinj find v(tinj) at=$&t_read
+meas tran pin_tq find v(tq) at=$&t_read
+meas tran pin_iq find v(iq) at=$&t_read
+let vout = v(outp) - v(outn)
+meas tran reading avg vout from=$&t_sample to=$&t_end
+let reading_mv = 1000 * reading
+
+* a pin off by more than 0.1 V, a reading outside its window or a short
+* settling each count one miss
+let pins_wrong = (abs(pin_tshort - first_tshort * vdd_level) gt 0.1) + (abs(pin_tinj - first_tinj * vdd_level) gt 0.1)
+let pins_wrong = pins_wrong + (abs(pin_tq - first_tq * vdd_level) gt 0.1) + (abs(pin_iq - first_iq * vdd_level) gt 0.1)
+let outside = (reading_mv lt window_low_mv) + (reading_mv gt window_high_mv)
+let misses = pins_wrong + outside + (settle_us lt 180)
+print settle_us reading_mv pins_wrong misses
+.endc
