@@ -33,5 +33,18 @@ let out_rest = $gain_lp * $mix_rest + $out_zero
 let offset_mv = 1000 * out_rest / k_chain
 let lowpass_gain = $gain_lp
 print lowpass_gain k_chain out_rest offset_mv
+set k_chain = "$&k_chain"
+set offset_mv = "$&offset_mv"
+
+* offset read: inputs off the pins and tied to vcm, same sample
+alterparam amp=0
+alterparam tsh=1
+reset
+tran 10n 4u 0 $&max_step
+let vmix = v(xdut.mxp) - v(xdut.mxn)
+meas tran mix_short avg vmix from=2u to=4u
+let short_mv = 1000 * ($gain_lp * mix_short + $out_zero) / $k_chain
+let short_error_mv = short_mv - $offset_mv
+print short_mv short_error_mv
 .endc
 .end

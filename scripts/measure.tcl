@@ -571,3 +571,80 @@ proc measure::step_check {value halved low high} {
     set move [expr {abs($halved - $value)}]
     return [dict create margin $margin move $move holds [expr {$move < 0.1 * $margin}]]
 }
+
+# A square wave of +-1 through an IF response H, multiplied by a square LO
+# of +-1 and averaged: in phase the k-th odd harmonic adds 8/(pi k)^2 Re(H_k),
+# and with the wave a quarter period ahead of the LO it adds
+# -(-1)^((k-1)/2) 8/(pi k)^2 Im(H_k). Rows are {frequency re im} at odd
+# multiples of the fundamental, and the sum stops at the last row.
+proc measure::square_response {rows fundamental} {
+    if {$fundamental <= 0} {
+        error "measure: the fundamental must be positive, not $fundamental"
+    }
+    set pi [expr {acos(-1.0)}]
+    set seen {}
+    set in_phase 0.0
+    set quadrature 0.0
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "measure: a harmonic is {frequency re im}, not {$row}"
+        }
+        lassign $row frequency re im
+        set ratio [expr {$frequency / $fundamental}]
+        set k [expr {int(round($ratio))}]
+        if {abs($ratio - $k) > 1e-6 || $k < 1 || $k % 2 == 0} {
+            error "measure: $frequency Hz is no odd harmonic of $fundamental Hz"
+        }
+        if {[lsearch -exact $seen $k] >= 0} {
+            error "measure: harmonic $k appears twice"
+        }
+        lappend seen $k
+        set weight [expr {8.0 / ($pi * $pi * $k * $k)}]
+        set sign [expr {($k - 1) / 2 % 2 == 0 ? 1.0 : -1.0}]
+        set in_phase [expr {$in_phase + $weight * $re}]
+        set quadrature [expr {$quadrature - $sign * $weight * $im}]
+    }
+    if {[lsearch -exact $seen 1] < 0} {
+        error "measure: no fundamental among the harmonics"
+    }
+    return [dict create in_phase $in_phase quadrature $quadrature]
+}
+
+# Test-mode injection: readings {tq iq vout} for the states 0 0, 1 1 and
+# 1 0, each read against the square-wave response of the IF times the
+# lowpass gain and the injected amplitude, in % of the full reading.
+proc measure::injection {harmonics fundamental readings gain_lp out_zero amplitude} {
+    set response [measure::square_response $harmonics $fundamental]
+    set full [expr {$gain_lp * $amplitude * [dict get $response in_phase] + $out_zero}]
+    set quadrature [expr {$gain_lp * $amplitude * [dict get $response quadrature] + $out_zero}]
+    if {abs($full) < 1e-12} {
+        error "measure: the chain's square-wave response is zero"
+    }
+    foreach row $readings {
+        if {[llength $row] != 3} {
+            error "measure: a reading is {tq iq vout}, not {$row}"
+        }
+        lassign $row tq iq vout
+        set key [format %d%d [expr {int($tq)}] [expr {int($iq)}]]
+        if {[info exists vout_$key]} {
+            error "measure: state tq $tq iq $iq is read twice"
+        }
+        set vout_$key $vout
+    }
+    foreach key {00 11 10} {
+        if {![info exists vout_$key]} {
+            error "measure: no reading for tq [string index $key 0] iq [string index $key 1]"
+        }
+    }
+    set scale [expr {abs($full)}]
+    return [dict create \
+        i_mv [expr {1000.0 * $vout_00}] \
+        q_mv [expr {1000.0 * $vout_11}] \
+        quad_mv [expr {1000.0 * $vout_10}] \
+        expected_mv [expr {1000.0 * $full}] \
+        expected_quad_mv [expr {1000.0 * $quadrature}] \
+        i_error_pct [expr {100.0 * ($vout_00 - $full) / $scale}] \
+        q_error_pct [expr {100.0 * ($vout_11 - $full) / $scale}] \
+        quad_pct [expr {100.0 * abs($vout_10) / $scale}] \
+        quad_error_pct [expr {100.0 * ($vout_10 - $quadrature) / $scale}]]
+}
