@@ -59,7 +59,7 @@ reset
 op
 let held_i_mv = 1000 * (v(outp) - v(outn) - $offset_i)
 let expected_i_mv = -1000 * $chain_dc * 20m
-let held_i_error_pct = 100 * (held_i_mv - expected_i_mv) / abs(expected_i_mv)
+let held_i_error_pct = 100 * (held_i_mv / expected_i_mv - 1)
 print held_i_mv expected_i_mv held_i_error_pct
 
 alterparam iqsel=1
@@ -76,7 +76,7 @@ reset
 op
 let held_q_mv = 1000 * (v(outp) - v(outn) - $offset_q)
 let expected_q_mv = 1000 * $chain_dc * 20m
-let held_q_error_pct = 100 * (held_q_mv - expected_q_mv) / abs(expected_q_mv)
+let held_q_error_pct = 100 * (held_q_mv / expected_q_mv - 1)
 print held_q_mv expected_q_mv held_q_error_pct
 .endc
 .end

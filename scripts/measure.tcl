@@ -611,8 +611,10 @@ proc measure::square_response {rows fundamental} {
 }
 
 # Test-mode injection: readings {tq iq vout} for the states 0 0, 1 1 and
-# 1 0, each read against the square-wave response of the IF times the
-# lowpass gain and the injected amplitude, in % of the full reading.
+# 1 0, read against the square-wave response of the IF times the lowpass
+# gain and the injected amplitude. The in-phase errors are ratios to the
+# expected reading, so a reading of the wrong sign is 200% off; the
+# quadrature reading is in % of the expected full reading.
 proc measure::injection {harmonics fundamental readings gain_lp out_zero amplitude} {
     set response [measure::square_response $harmonics $fundamental]
     set full [expr {$gain_lp * $amplitude * [dict get $response in_phase] + $out_zero}]
@@ -643,8 +645,8 @@ proc measure::injection {harmonics fundamental readings gain_lp out_zero amplitu
         quad_mv [expr {1000.0 * $vout_10}] \
         expected_mv [expr {1000.0 * $full}] \
         expected_quad_mv [expr {1000.0 * $quadrature}] \
-        i_error_pct [expr {100.0 * ($vout_00 - $full) / $scale}] \
-        q_error_pct [expr {100.0 * ($vout_11 - $full) / $scale}] \
+        i_error_pct [expr {100.0 * ($vout_00 / $full - 1.0)}] \
+        q_error_pct [expr {100.0 * ($vout_11 / $full - 1.0)}] \
         quad_pct [expr {100.0 * abs($vout_10) / $scale}] \
         quad_error_pct [expr {100.0 * ($vout_10 - $quadrature) / $scale}]]
 }

@@ -97,6 +97,12 @@ check inject_halved {[near [dict get $figures i_error_pct] -50.0 1e-6]}
 check inject_inverted {[near [dict get $figures q_error_pct] -200.0 1e-6]}
 check inject_quadrature_flipped {[near [dict get $figures quad_error_pct] -8.0 0.6]}
 
+# with the lowpass gain positive the full reading is negative, and a reading
+# 10% larger still counts as +10%
+set readings [list [list 0 0 [expr {-1.1 * $full}]] [list 1 1 [expr {-$full}]] [list 1 0 [expr {-$quadrature}]]]
+set figures [measure::injection $chain 1e6 $readings 1.0 0.0 0.02]
+check inject_negative_full {[dict get $figures expected_mv] < 0 && [near [dict get $figures i_error_pct] 10.0 1e-6] && [near [dict get $figures q_error_pct] 0.0 1e-6]}
+
 # the lowpass offset adds to the expected reading
 set figures [measure::injection $chain 1e6 [list [list 0 0 $full] [list 1 1 $full] [list 1 0 $quadrature]] -1.0 0.003 0.02]
 check inject_offset {[near [dict get $figures i_error_pct] [expr {-100.0 * 0.003 / ($full + 0.003)}] 1e-6]}
