@@ -248,7 +248,7 @@ C {lab_pin.sym} 1320 350 0 1 {name=l169 lab=c1}
 C {lab_pin.sym} 1280 380 0 0 {name=l170 lab=selb}
 C {lab_pin.sym} 1320 410 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1320 380 0 1 {name=l172 lab=vss}
-T {drivers: each drives two 20u switch gates, about 60 fF} 500 520 0 0 0.2 0.2 {}
+T {drivers: each drives the gates of two 20u switches} 500 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MDSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 480 600 0 0 {name=l174 lab=stb}
