@@ -13,7 +13,7 @@ comma := ,
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-fault clean
 
 all: netlist layout
 
@@ -104,6 +104,31 @@ timestep: netlist layout
 	@mkdir -p $(RECORDS)
 	@tclsh scripts/timestep.tcl $(CONFIG) signoff/noaquad.limits.toml $(AVERAGING) \
 	  > $(RECORDS)/timestep.log 2>&1; status=$$?; cat $(RECORDS)/timestep.log; exit $$status
+
+# the model bench at every corner, one corner at a time since each runs two
+# ngspice processes
+MODEL_RUN := build/model-run
+model-run: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim $(CONFIG) model --corner typ,slow,fast -j 1 --out $(MODEL_RUN) \
+	  > $(RECORDS)/model.log 2>&1; status=$$?; cat $(RECORDS)/model.log; exit $$status
+
+# the model's tables for the datasheet, from the parameters that a model
+# bench run printed (RUN holds model/CORNER/command.log)
+RUN ?= $(MODEL_RUN)/spec
+model-records:
+	tclsh scripts/model_records.tcl $(RUN) $(RECORDS)
+
+# the model bench at typ on a copy with the decoder fault planted
+MODEL_FAULT := build/model-fault
+model-fault:
+	@rm -rf $(MODEL_FAULT)
+	@mkdir -p $(MODEL_FAULT) $(RECORDS)
+	@tar cf - --exclude=./build --exclude=./.git . | tar xf - -C $(MODEL_FAULT)
+	@{ cd $(MODEL_FAULT) && patch -p1 < tests/faults/decoder_port_order.patch && \
+	  $(MAKE) netlist layout && \
+	  signoff sim $(CONFIG) model --corner typ --out build/model; } \
+	  > $(RECORDS)/model-fault.log 2>&1; status=$$?; cat $(RECORDS)/model-fault.log; exit $$status
 
 clean:
 	rm -rf build

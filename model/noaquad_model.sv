@@ -10,7 +10,7 @@ module noaquad_model #(
   parameter real K_INJ = 1.0,         // square-wave injection reading against an ideal amplifier
   parameter real K_INJ_Q = 0.0,       // the same read with the LO a quarter period ahead of the injection
   parameter real HOLD = 2e-6,         // an LO with no edge for this long counts as held (s)
-  parameter real STEP = 50e-9         // update interval of the lowpass (s)
+  parameter real STEP = 250e-9        // update interval of the lowpass (s)
 ) (
   input real amp,                     // peak differential IF amplitude behind the source (V)
   input real phase,                   // IF phase against lo_i (deg); lo_q leads lo_i by 90 deg

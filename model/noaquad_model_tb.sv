@@ -15,6 +15,7 @@ module noaquad_model_tb #(
   parameter real V_INJ = 20e-3,
   parameter real K_INJ = 1.0,
   parameter real K_INJ_Q = 0.0,
+  parameter real STEP = 250e-9,
   parameter real SETTLE = 30.0
 );
 
@@ -30,7 +31,7 @@ module noaquad_model_tb #(
     .G(G), .V_OUT0(V_OUT0), .TAU(TAU),
     .GAIN0(GAIN0), .GAIN1(GAIN1), .GAIN2(GAIN2), .GAIN3(GAIN3),
     .THETA0(THETA0), .THETA1(THETA1), .THETA2(THETA2), .THETA3(THETA3),
-    .V_INJ(V_INJ), .K_INJ(K_INJ), .K_INJ_Q(K_INJ_Q)
+    .V_INJ(V_INJ), .K_INJ(K_INJ), .K_INJ_Q(K_INJ_Q), .STEP(STEP)
   ) dut (
     .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(g1), .g0(g0),
     .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout)

@@ -1,0 +1,196 @@
+source [file join [file dirname [info script]] .. scripts model.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $dir] {
+    if {![file exists $path]} {
+        fail "no $path"
+    }
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the corner's models and cells, the parents and the fixture as the other
+# decks include them, then the bench's own part
+proc deck {title body {control ""}} {
+    global root env
+    set lines [list "noaquad model: $title"]
+    lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
+    if {$control ne ""} {
+        lappend lines ".control" $control ".endc"
+    }
+    foreach file {spice/ifamp.spice spice/lpf.spice spice/noaquad.spice benches/fixture.spice
+                  benches/lowpass_dc.spice} {
+        lappend lines ".include [file join $root $file]"
+    }
+    lappend lines ".include [file join $root benches $body]" ".end"
+    return "[join $lines \n]\n"
+}
+
+cd $dir
+write_file model_blocks.sp [deck "block parameters" model_blocks.spice]
+write_file model_chain_i.sp [deck "whole chain, I mode" model_chain.spice "set mode = 0\nset points = model_chain_0.txt"]
+write_file model_chain_q.sp [deck "whole chain, Q mode" model_chain.spice "set mode = 1\nset points = model_chain_1.txt"]
+
+# at most two ngspice runs at a time, each on one thread
+set queue {model_blocks model_chain_i model_chain_q}
+set running 0
+set failures {}
+
+proc finish {name channel} {
+    global running failures
+    set text [read $channel]
+    set log [open $name.log a]
+    puts -nonewline $log $text
+    close $log
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$name: ngspice ended with an error ($message)"
+    }
+    incr running -1
+}
+
+proc start_next {} {
+    global queue running
+    while {$running < 2 && [llength $queue] > 0} {
+        set queue [lassign $queue name]
+        file delete $name.log
+        set channel [open "|ngspice -b $name.sp 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list finish $name $channel]
+        incr running
+    }
+}
+
+start_next
+while {$running > 0 || [llength $queue] > 0} {
+    vwait running
+    start_next
+}
+
+# ngspice may end normally after an error, so its log is read too
+foreach name {model_blocks model_chain_i model_chain_q} {
+    foreach line [split [read_file $name.log] \n] {
+        if {[regexp -nocase {error|failed|timestep too small|singular matrix|no convergence} $line]} {
+            lappend failures "$name: $line"
+            break
+        }
+    }
+}
+if {[llength $failures] > 0} {
+    fail "simulation failed:\n[join $failures \n]"
+}
+
+if {[catch {
+    # lowpass DC gain and intercept
+    set lowpass [measure::read_table model_lowpass_dc.txt 2]
+    if {[llength $lowpass] != 1} {
+        error "model_lowpass_dc.txt holds [llength $lowpass] rows where one is expected"
+    }
+    lassign [lindex $lowpass 0] lp_gain v_out0
+
+    # IF gain and phase for each code, and the injection factors at 18 dB
+    set if_rows [measure::read_table model_if.txt 4]
+    if {[llength $if_rows] != 200} {
+        error "model_if.txt holds [llength $if_rows] rows where 4 codes of 50 harmonics are expected"
+    }
+    set if_parameters [model::if_parameters $if_rows]
+    set harmonics {}
+    foreach row $if_rows {
+        if {[lindex $row 0] == 3} {
+            lappend harmonics [lrange $row 1 3]
+        }
+    }
+    set injection [model::injection_factors $harmonics [dict get $if_parameters 3 g]]
+
+    set tau [model::time_constant [measure::read_table model_lowpass_ac.txt 2]]
+
+    # the chain's 24 points, kept for the datasheet
+    set chain [concat [measure::read_table model_chain_0.txt 3] [measure::read_table model_chain_1.txt 3]]
+    if {[llength $chain] != 24} {
+        error "the chain gave [llength $chain] points where 24 are expected"
+    }
+    set channel [open model_chain.txt w]
+    puts $channel "# mode phase_deg vout_v"
+    foreach point $chain {
+        puts $channel [join $point " "]
+    }
+    close $channel
+} message]} {
+    fail $message
+}
+
+# the same points on the model
+set parameters [dict create G $lp_gain V_OUT0 $v_out0 TAU $tau \
+    K_INJ [dict get $injection k_inj] K_INJ_Q [dict get $injection k_inj_q]]
+foreach code {0 1 2 3} {
+    dict set parameters GAIN$code [dict get $if_parameters $code g]
+    dict set parameters THETA$code [dict get $if_parameters $code theta_deg]
+}
+set channel [open model_parameters.txt w]
+dict for {name value} $parameters {
+    puts $channel "$name [format %.9g $value]"
+}
+close $channel
+
+set channel [open model_cases.txt w]
+foreach point $chain {
+    lassign $point mode phase
+    puts $channel "[expr {int($mode)}] 3 40e-3 $phase 0 0 0 2 2"
+}
+close $channel
+
+set flags {}
+dict for {name value} $parameters {
+    lappend flags -Pnoaquad_model_tb.$name=[format %.9g $value]
+}
+if {[catch {
+    exec iverilog -g2012 -o model_tb.vvp {*}$flags \
+        [file join $root model noaquad_model.sv] [file join $root model noaquad_model_tb.sv] \
+        >& model_iverilog.log
+    exec vvp -n model_tb.vvp +cases=model_cases.txt +out=model_points.txt >& model_vvp.log
+    set points {}
+    foreach row [measure::read_table model_points.txt 10] {
+        lappend points [list [lindex $row 0] [lindex $row 3] [lindex $row 9]]
+    }
+    set result [model::agreement $chain $points]
+} message]} {
+    fail "model run: $message"
+}
+
+dict for {code values} $if_parameters {
+    puts "gain$code = [format %.6g [dict get $values g]]"
+    puts "theta${code}_deg = [format %.4g [dict get $values theta_deg]]"
+}
+puts "k_inj = [format %.5g [dict get $injection k_inj]]"
+puts "k_inj_q = [format %.5g [dict get $injection k_inj_q]]"
+puts "lp_gain = [format %.6g $lp_gain]"
+puts "v_out0_mv = [format %.4g [expr {1e3 * $v_out0}]]"
+puts "tau_us = [format %.4g [expr {1e6 * $tau}]]"
+puts "fs_mv = [format %.5g [expr {1e3 * [dict get $result full_scale]}]]"
+puts "chain_theta_deg = [format %.4g [dict get $result theta_deg]]"
+puts "agreement_pct = [format %.4g [dict get $result agreement_pct]]"
