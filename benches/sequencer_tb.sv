@@ -29,7 +29,8 @@ module sequencer_tb;
   // quarter of those 160 mV, which leaves a good part its largest offset and
   // 25 mV more. The injection window allows 20% of IF filtering and 10% of
   // level and gain error (0.72 to 1.1 of 160 mV), with the sign of two
-  // inverting stages.
+  // inverting stages; the transistor chain reads 140.2 mV at fast and
+  // 168.1 mV at slow (doc/testmode.md).
   localparam real CHAIN_GAIN = 2.0 / 3.14159265358979 * 8.0;
   localparam real OFFSET_LIMIT = 3.0e-3 * CHAIN_GAIN;
   localparam real NEAR_ZERO = 40.0e-3;

@@ -102,6 +102,8 @@ that the figures above were made with.
 | KLayout, with its Python module under `$PYTHON_EXE` | 0.30.8 | DRC, the resistor marks of the layout scripts and the layout pictures |
 | Tcl (tclsh) | 8.6 | post scripts, measurement code and its tests |
 | GNU make, patch | 4.4, 2.8 | the targets below and the planted faults |
+| Icarus Verilog | 13.0 | the sequencer's benches and its co-simulation in ngspice |
+| OpenROAD flow scripts, with OpenROAD and Yosys, under `$FLOW_HOME` | OpenROAD 26Q2, Yosys 0.69 | the sequencer's flow |
 
 Two commands do all the set-up on a fresh machine with these installed:
 
@@ -124,6 +126,8 @@ Other targets:
 | `make gain-mismatch` | gain steps and phase spread over 30 mismatch samples at slow and fast (doc/runs/gain-mismatch.log) |
 | `make source-cm` | gain, linearity and detect at slow with the source common mode at 0.38 V (doc/runs/source-cm.log) |
 | `make gain-change` | gain-code change transients at slow and fast (doc/runs/gain-change.log) |
+| `make sequencer` | Icarus builds of the sequencer's benches and of the sequencer for the co-simulation, into build/logic; the co-simulation benches need them |
+| `make flow` | the sequencer through the stock OpenROAD flow at slow and fast, into build/flow (doc/sequencer.md) |
 
 The targets that write to doc/runs gate nothing. Their logs are committed as
 they were last run.
@@ -175,6 +179,8 @@ layout` writes.
 |---|---|
 | xschem | leaf cells: ota_if, ota_lp, ifgain, gain_decoder, mixer, lodrv, bias |
 | spice | hand-written parents: ifamp, lpf, noaquad |
+| rtl | the test-mode sequencer (doc/sequencer.md) |
+| flow | the sequencer's OpenROAD configuration, constraints and run script |
 | layout | Magic scripts of the drawn cells, the GDS resistor-mark step and the picture script |
 | benches | ngspice testbenches, with Tcl post scripts in benches/post and the record configurations |
 | scripts | measure.tcl (measurement code shared by the post scripts), typ.tcl, timestep.tcl and run_times.tcl |

@@ -63,7 +63,7 @@ part's own offset read has been subtracted, every other reading as it is.
 |---|---|---|
 | offset read | ±15.3 mV | the 3 mV input-referred offset limit times the chain gain (2/π)·8 |
 | DC steps and Q injection, I read | ±40 mV | a quarter of the 160 mV that a held LO or a full injection reads |
-| I and Q injection | +115 mV to +176 mV | 0.72 to 1.1 of 8 × 20 mV: up to 20% of IF filtering and 10% of level and gain error; positive, the sign of two inverting stages |
+| I and Q injection | +115 mV to +176 mV | 0.72 to 1.1 of 8 × 20 mV: up to 20% of IF filtering and 10% of level and gain error; positive, the sign of two inverting stages. The transistor chain reads 140.2 mV at fast and 168.1 mV at slow (doc/testmode.md). |
 
 ## Verification
 
