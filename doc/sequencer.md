@@ -71,7 +71,7 @@ part's own offset read has been subtracted, every other reading as it is.
 |---|---|---|
 | sequencer | Icarus, the sequencer around the real-number model: order, pins, settle counts and sample width over two sequences; two good parts and four bad ones (lo_i held, lo_q held, a dead Q injection switch, an offset 5% over its limit) against the windows | sequencer.failures |
 | sequencer_reset | Icarus, outputs unknown in reset and after it | sequencer_reset.unknowns |
-| cosim_offset, cosim_dc_i, cosim_dc_q | ngspice with the sequencer in d_cosim driving the transistor chain, one sample each | cosim_*.misses |
+| cosim_offset, cosim_dc_i, cosim_dc_q | ngspice at every corner, the sequencer built with FIRST_STEP at 0, 1 and 2 in d_cosim driving the transistor chain to one sample each: the pins during the sample, the settle time and the reading against its window | cosim_*.misses |
 | flow | the kit's stock OpenROAD flow at slow and fast | flow.* |
 
 The planted fault tests/faults/sequencer_iq_held.patch gives the last step the
@@ -88,3 +88,16 @@ corners together with a hold margin of 0.1 ns. Its slacks come from the
 platform's Liberty files in $FLOW_HOME/platforms/ihp-sg13g2/lib, an older
 revision than the kit's own set, on the routed design with the parasitics
 extracted in the final stage.
+
+| figure | value |
+|---|---|
+| routing violations (detailed-route markers, antenna, slew, capacitance and fanout) | 0 |
+| setup slack, slow / fast | 6.782 ns / 7.531 ns |
+| hold slack, slow / fast | 0.451 ns / 0.187 ns |
+| cells after the flow | 166, of which 25 flip-flops (sg13g2_dfrbpq_1) |
+| cell area | 2575 um² |
+| die | 125.66 × 125.66 um (15 790 um²), 30% core utilization |
+
+These figures come from `signoff sim signoff/noaquad.toml flow --corner typ`,
+which runs `tclsh flow/run.tcl` (2.5 minutes on two cores), on the commit
+that adds this page.

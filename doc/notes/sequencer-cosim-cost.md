@@ -45,3 +45,27 @@ reused" and d_cosim sees no ports. Every comparison above is therefore a
 deck of its own.
 
 ## Full runs
+
+Each bench as committed, `signoff sim signoff/noaquad.toml BENCH --corner
+CORNER -j 1`, 203 us of chain time, about 11 700 time points. Schematic of
+every cell but ota_lp and the mixer, which are extracted, with no mismatch.
+CPU and wall are those of the whole command. Two runs went at a time, and
+both slow runs of the DC steps shared the machine with a full fault run,
+which is why their wall time is long.
+
+| bench | corner | CPU (s) | wall (s) | reading (mV) | window (mV) |
+|---|---|---|---|---|---|
+| cosim_offset | typ | 245 | 249 | 0.0003 | ±15.28 |
+| cosim_offset | slow | 232 | 234 | 0.0005 | ±15.28 |
+| cosim_offset | fast | 249 | 283 | 0.0002 | ±15.28 |
+| cosim_dc_i | typ | 249 | 253 | 0.0148 | ±40 |
+| cosim_dc_i | slow | 251 | 405 | 0.0250 | ±40 |
+| cosim_dc_i | fast | 221 | 223 | 0.0089 | ±40 |
+| cosim_dc_q | typ | 293 | 296 | 0.0146 | ±40 |
+| cosim_dc_q | slow | 305 | 492 | 0.0241 | ±40 |
+| cosim_dc_q | fast | 402 | 434 | −0.0493 | ±40 |
+
+The nine runs take about 41 minutes of CPU. The DC-step readings agree with
+test_dcstep, which reads the same states from static pins at the project's
+own tolerances (0.005, 0.020 and −0.012 mV in I, 0.019, 0.023 and 0.014 mV in
+Q at typ, slow and fast, doc/testmode.md), to within 0.06 mV.
