@@ -145,7 +145,7 @@ sequencer: $(LOGIC)/sequencer_tb.vvp $(LOGIC)/sequencer_reset_tb.vvp \
 
 $(LOGIC)/sequencer_tb.vvp: benches/sequencer_tb.sv $(SEQUENCER_RTL) $(MODEL_RTL)
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) $(TB_PARAMS) -o $@ $^
 
 $(LOGIC)/sequencer_reset_tb.vvp: benches/sequencer_reset_tb.sv $(SEQUENCER_RTL)
 	@mkdir -p $(dir $@)

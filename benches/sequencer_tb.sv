@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+  parameter int unsigned CLOCK_HZ = 1_000_000,
+  parameter int unsigned SETTLE_US = 200
+);
 
-  localparam int unsigned CLOCK_HZ = 1_000_000;
-  localparam int unsigned SETTLE_US = 200;
+  // the settling runs to the next whole clock
   localparam real PERIOD_NS = 1.0e9 / CLOCK_HZ;
-  localparam real SETTLE_NS = SETTLE_US * 1.0e3;
+  localparam real SETTLE_NS = $ceil(SETTLE_US * 1.0e-6 * CLOCK_HZ - 1.0e-6) * PERIOD_NS;
   localparam int STEPS = 6;
 
   // pins {tshort, tinj, tq, iq} of each step, in order

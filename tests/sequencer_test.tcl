@@ -19,8 +19,8 @@ proc check {name condition} {
 }
 
 # a make target of the benches on a given RTL file, built into a folder of its own
-proc bench {target rtl folder} {
-  set status [catch {exec make -s $target SEQUENCER_RTL=$rtl LOGIC=$folder 2>@1} output]
+proc bench {target rtl folder {parameters ""}} {
+  set status [catch {exec make -s $target SEQUENCER_RTL=$rtl LOGIC=$folder TB_PARAMS=$parameters 2>@1} output]
   return [list $status $output]
 }
 
@@ -71,6 +71,17 @@ foreach name {sequencer_early_sample sequencer_steps_swapped} {
   set count [figure $output failures]
   check $name {$status == 0 && $count ne "" && $count > 0}
 }
+# other tester clocks, one of them with a count that rounds up, and a
+# settling time below the 180 us floor, which must not build
+lassign [bench sequencer-check rtl/noaquad_sequencer.sv $work/clock_2m5 \
+  "-P sequencer_tb.CLOCK_HZ=2500000 -P sequencer_tb.SETTLE_US=180"] status output
+check check_2m5_180 {$status == 0 && [figure $output failures] eq "0"}
+lassign [bench sequencer-check rtl/noaquad_sequencer.sv $work/clock_3m \
+  "-P sequencer_tb.CLOCK_HZ=3000001 -P sequencer_tb.SETTLE_US=190"] status output
+check check_3m_190 {$status == 0 && [figure $output failures] eq "0"}
+lassign [bench sequencer-check rtl/noaquad_sequencer.sv $work/settle_179 "-P sequencer_tb.SETTLE_US=179"] status output
+check check_settle_179 {$status != 0 && [figure $output failures] eq ""}
+
 lassign [bench sequencer-check $cases/sequencer_garbled.sv $work/garbled] status output
 check check_garbled {$status != 0 && [figure $output failures] eq ""}
 
