@@ -74,8 +74,13 @@ part's own offset read has been subtracted, every other reading as it is.
 | cosim_offset, cosim_dc_i, cosim_dc_q | ngspice at every corner, the sequencer built with FIRST_STEP at 0, 1 and 2 in d_cosim driving the transistor chain to one sample each: the pins during the sample, the settle time and the reading against its window | cosim_*.misses |
 | flow | the kit's stock OpenROAD flow at slow and fast | flow.* |
 
-The planted fault tests/faults/sequencer_iq_held.patch gives the last step the
-pins of the step before, and the sequencer bench must fail.
+The co-simulation holds reset across the first clock edge and starts the
+sequencer at the edge at 1.75 us, with the tester clock on lo_i's edges. Every
+reading at typ, slow and fast lies within 0.05 mV of zero (schematic with
+the extracted ota_lp and mixer, no mismatch), with the pins and the 200 us
+settling as built (doc/notes/sequencer-cosim-cost.md has the runs
+and their cost). The planted fault tests/faults/sequencer_iq_held.patch gives
+the last step the pins of the step before, and the sequencer bench must fail.
 
 ## Flow
 
@@ -99,5 +104,5 @@ extracted in the final stage.
 | die | 125.66 × 125.66 um (15 790 um²), 30% core utilization |
 
 These figures come from `signoff sim signoff/noaquad.toml flow --corner typ`,
-which runs `tclsh flow/run.tcl` (2.5 minutes on two cores), on the commit
-that adds this page.
+which runs `tclsh flow/run.tcl` (2.5 minutes on two cores), at commit
+6d32841. rtl/ and flow/ have not changed since.
