@@ -56,7 +56,7 @@ set num_threads=1
 * XSPICE devices cut trtol to 1, which more than doubles the time steps of
 * the chain; xtrtol keeps the 7 of every other bench. The loose tolerances
 * and the 100 ns step read the same as the project's own set to within
-* 0.03 mV (doc/notes/sequencer-cosim-cost.md) at a quarter of the cost.
+* 0.03 mV (doc/notes/sequencer-cosim-cost.md) at a sixth of the cost.
 set xtrtol=7
 option reltol=2e-3 abstol=1e-9 chgtol=1e-12 vntol=1e-5
 
