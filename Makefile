@@ -17,9 +17,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DATASHEET_RUN ?= build/signoff
 DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
 
-.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-fault clean
+.PHONY: sequencer sequencer-check sequencer-reset flow
+.DELETE_ON_ERROR:
 
-all: netlist layout
+all: netlist layout sequencer
 
 netlist: $(NETLISTS)
 
@@ -45,7 +47,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 # every bench at the typical corner, one at a time, with one table of rows
-typ: netlist layout
+typ: netlist layout sequencer
 	tclsh scripts/typ.tcl $(CONFIG)
 
 # every tests/*_test.tcl, each on its own so one failure does not hide the rest
@@ -54,7 +56,7 @@ test:
 	  echo "== $$test"; tclsh $$test || status=1; \
 	done; exit $$status
 
-signoff: netlist layout
+signoff: netlist layout sequencer
 	signoff run $(CONFIG)
 
 # slow corner with the source common mode at 0.38 V
@@ -118,6 +120,64 @@ datasheet:
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota_lp.gds doc/images/ota_lp.png
 	$(PYTHON_EXE) layout/picture.py build/layout/mixer.gds doc/images/mixer.png
+
+# the model bench at every corner, one corner at a time since each runs two
+# ngspice processes
+MODEL_RUN := build/model-run
+model-run: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim $(CONFIG) model --corner typ,slow,fast -j 1 --out $(MODEL_RUN) \
+	  > $(RECORDS)/model.log 2>&1; status=$$?; cat $(RECORDS)/model.log; exit $$status
+
+# the model's tables for the datasheet, from the parameters that a model
+# bench run printed (RUN holds model/CORNER/command.log)
+RUN ?= $(MODEL_RUN)/spec
+model-records:
+	tclsh scripts/model_records.tcl $(RUN) $(RECORDS)
+
+# the model bench at typ on a copy with the decoder fault planted
+MODEL_FAULT := build/model-fault
+model-fault:
+	@rm -rf $(MODEL_FAULT)
+	@mkdir -p $(MODEL_FAULT) $(RECORDS)
+	@tar cf - --exclude=./build --exclude=./.git . | tar xf - -C $(MODEL_FAULT)
+	@{ cd $(MODEL_FAULT) && patch -p1 < tests/faults/decoder_port_order.patch && \
+	  $(MAKE) netlist layout && \
+	  signoff sim $(CONFIG) model --corner typ --out build/model; } \
+	  > $(RECORDS)/model-fault.log 2>&1; status=$$?; cat $(RECORDS)/model-fault.log; exit $$status
+
+# sequencer builds for its Icarus benches and for the co-simulation, which
+# starts the sequencer at a chosen step so that each run ends after one sample
+LOGIC := build/logic
+SEQUENCER_RTL := rtl/noaquad_sequencer.sv
+MODEL_RTL := model/noaquad_model.sv
+COSIM_FIRST := 0 1 2
+IVERILOG := iverilog -g2012 -Wall
+
+sequencer: $(LOGIC)/sequencer_tb.vvp $(LOGIC)/sequencer_reset_tb.vvp \
+  $(patsubst %,$(LOGIC)/sequencer_first%.vvp,$(COSIM_FIRST))
+
+$(LOGIC)/sequencer_tb.vvp: benches/sequencer_tb.sv $(SEQUENCER_RTL) $(MODEL_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) $(TB_PARAMS) -o $@ $^
+
+$(LOGIC)/sequencer_reset_tb.vvp: benches/sequencer_reset_tb.sv $(SEQUENCER_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -o $@ $^
+
+$(LOGIC)/sequencer_first%.vvp: $(SEQUENCER_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -P noaquad_sequencer.FIRST_STEP=$* -o $@ $<
+
+sequencer-check: $(LOGIC)/sequencer_tb.vvp
+	vvp -n $<
+
+sequencer-reset: $(LOGIC)/sequencer_reset_tb.vvp
+	vvp -n $<
+
+# the stock OpenROAD flow into build/flow, slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build
