@@ -13,7 +13,7 @@ comma := ,
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-fault clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault clean
 
 all: netlist layout
 
@@ -119,6 +119,12 @@ RUN ?= $(MODEL_RUN)/spec
 model-records:
 	tclsh scripts/model_records.tcl $(RUN) $(RECORDS)
 
+# the model bench's one-cycle average against later windows, every corner
+model-window: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim benches/records.toml model_window --corner typ,slow,fast --samples 0 -j 2 \
+	  > $(RECORDS)/model-window.log 2>&1; status=$$?; cat $(RECORDS)/model-window.log; exit $$status
+
 # the model bench at typ on a copy with the decoder fault planted
 MODEL_FAULT := build/model-fault
 model-fault:
@@ -126,7 +132,7 @@ model-fault:
 	@mkdir -p $(MODEL_FAULT) $(RECORDS)
 	@tar cf - --exclude=./build --exclude=./.git . | tar xf - -C $(MODEL_FAULT)
 	@{ cd $(MODEL_FAULT) && patch -p1 < tests/faults/decoder_port_order.patch && \
-	  $(MAKE) netlist layout && \
+	  $(MAKE) netlist layout > build.log 2>&1 && \
 	  signoff sim $(CONFIG) model --corner typ --out build/model; } \
 	  > $(RECORDS)/model-fault.log 2>&1; status=$$?; cat $(RECORDS)/model-fault.log; exit $$status
 

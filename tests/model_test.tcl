@@ -197,5 +197,32 @@ foreach bad {model_cases_short.txt model_cases_garbled.txt model_cases_code.txt 
     fails model_[file rootname $bad] {exec vvp -n $vvp +cases=[file join $cases $bad] +out=$out} "*"
 }
 
+# the bench's command fails without its environment or its cells
+proc bench_fails {name variables pattern} {
+    global passed failed root
+    set saved [array get ::env SIGNOFF_*]
+    foreach key [array names ::env SIGNOFF_*] {
+        unset ::env($key)
+    }
+    array set ::env $variables
+    set status [catch {exec tclsh [file join $root benches model.tcl] 2>@1} message]
+    foreach key [array names ::env SIGNOFF_*] {
+        unset ::env($key)
+    }
+    array set ::env $saved
+    if {$status && [string match $pattern $message]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: [expr {$status ? "wrong error: $message" : "no error"}]"
+    }
+}
+set run [file join $build run]
+file mkdir $run
+bench_fails bench_no_dir {} "*SIGNOFF_DIR is not set*"
+bench_fails bench_no_cells [list SIGNOFF_DIR $run \
+    SIGNOFF_HEADER [file join $cases model_header_empty.spice] \
+    SIGNOFF_NETLIST [file join $cases model_cells_empty.spice]] "*simulation failed*"
+
 puts "model_test: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

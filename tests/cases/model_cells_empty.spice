@@ -1,0 +1,1 @@
+* no cells: every deck of the model bench must fail

@@ -1,0 +1,1 @@
+* empty corner header for the model bench test

@@ -78,6 +78,12 @@ bench drew R1 as one unit; the extra instances of the network change every
 later mismatch draw, so the two are different sets of 30 samples, and the
 row keeps only a thin margin.
 
+The real-number model (model/noaquad_model.sv, doc/model.md) takes its
+parameters from block simulations at each corner. In `make model-run`, on the
+tree of the commit that adds that record, it stayed within 0.53, 0.85 and
+0.41% of full scale of the chain at typ, slow and fast, against 2% for the
+`model` row.
+
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. Among them: ota_if's output stage keeps less than 50 mV of
 vds − vdsat at full scale at fast (doc/notes/ota-output-headroom.md), and at
@@ -101,6 +107,7 @@ that the figures above were made with.
 | Netgen | 1.5.321 | LVS, through signoff |
 | KLayout, with its Python module under `$PYTHON_EXE` | 0.30.8 | DRC, the resistor marks of the layout scripts and the layout pictures |
 | Tcl (tclsh) | 8.6 | post scripts, measurement code and its tests |
+| Icarus Verilog (iverilog, vvp) | 13.0 | the real-number model, in the model bench and its tests |
 | GNU make, patch | 4.4, 2.8 | the targets below and the planted faults |
 
 Two commands do all the set-up on a fresh machine with these installed:
@@ -124,6 +131,10 @@ Other targets:
 | `make gain-mismatch` | gain steps and phase spread over 30 mismatch samples at slow and fast (doc/runs/gain-mismatch.log) |
 | `make source-cm` | gain, linearity and detect at slow with the source common mode at 0.38 V (doc/runs/source-cm.log) |
 | `make gain-change` | gain-code change transients at slow and fast (doc/runs/gain-change.log) |
+| `make model-run` | the model bench at every corner, into build/model-run (doc/runs/model.log) |
+| `make model-records` | the model's curves and test-mode readings for the datasheet, from the parameters that a model bench run printed (`RUN=`, default build/model-run/spec), into doc/runs/model-*.txt |
+| `make model-window` | the model bench's one-cycle mixer average against later windows, every corner (doc/runs/model-window.log) |
+| `make model-fault` | the model bench at typ on a copy with tests/faults/decoder_port_order.patch applied (doc/runs/model-fault.log) |
 
 The targets that write to doc/runs gate nothing. Their logs are committed as
 they were last run.
@@ -147,8 +158,9 @@ of the chain. signoff/ota_lp.toml and signoff/mixer.toml are the drawn
 blocks, each with DRC, LVS, extraction and one row of its own: the
 input-referred offset of ota_lp in its lowpass loop, and the DC output of the
 quad from charge injection referred to the chain input. Each configuration
-plants its own fault: a ladder tap on the wrong unit (caught by gain_step) and
-an input-pair finger drained into the wrong side (caught by LVS).
+plants its own fault: a ladder tap on the wrong unit and the decoder's tap2
+and tap4 pins drawn in each other's place (both caught by gain_step), and an
+input-pair finger drained into the wrong side (caught by LVS).
 
 ## Layout
 
@@ -177,7 +189,8 @@ layout` writes.
 | spice | hand-written parents: ifamp, lpf, noaquad |
 | layout | Magic scripts of the drawn cells, the GDS resistor-mark step and the picture script |
 | benches | ngspice testbenches, with Tcl post scripts in benches/post and the record configurations |
-| scripts | measure.tcl (measurement code shared by the post scripts), typ.tcl, timestep.tcl and run_times.tcl |
+| model | the real-number SystemVerilog model and its case-file testbench (doc/model.md) |
+| scripts | measure.tcl (measurement code shared by the post scripts), model.tcl (the model bench's parameter extraction and comparison), model_records.tcl, typ.tcl, timestep.tcl and run_times.tcl |
 | signoff | the three configurations, the locked limits and the pending list |
-| tests | tests of measure.tcl, their cases and the planted faults |
+| tests | tests of measure.tcl and model.tcl and of the model, their cases and the planted faults |
 | doc | design review, design notes, recorded runs and the layout pictures |
