@@ -13,7 +13,11 @@ comma := ,
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+DATASHEET_RUN ?= build/signoff
+DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
+
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault clean
 
 all: netlist layout
 
@@ -135,6 +139,16 @@ model-fault:
 	  $(MAKE) netlist layout > build.log 2>&1 && \
 	  signoff sim $(CONFIG) model --corner typ --out build/model; } \
 	  > $(RECORDS)/model-fault.log 2>&1; status=$$?; cat $(RECORDS)/model-fault.log; exit $$status
+
+# tables from the values.csv of a whole signoff run, plots from the files
+# that its benches left in their run folders
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet.in.md $(DATASHEET_RUN) "$(DATASHEET_LABEL)" doc/datasheet.md
+	gnuplot -e "run='$(DATASHEET_RUN)/noaquad/spec'; out='doc/images'" doc/plots.gp
+
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ota_lp.gds doc/images/ota_lp.png
+	$(PYTHON_EXE) layout/picture.py build/layout/mixer.gds doc/images/mixer.png
 
 clean:
 	rm -rf build
