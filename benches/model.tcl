@@ -49,6 +49,8 @@ proc deck {title body {control ""}} {
 }
 
 cd $dir
+file delete model_lowpass_dc.txt model_if.txt model_lowpass_ac.txt model_chain_0.txt model_chain_1.txt \
+    model_chain.txt model_parameters.txt model_cases.txt model_points.txt
 write_file model_blocks.sp [deck "block parameters" model_blocks.spice]
 write_file model_chain_i.sp [deck "whole chain, I mode" model_chain.spice "set mode = 0\nset points = model_chain_0.txt"]
 write_file model_chain_q.sp [deck "whole chain, Q mode" model_chain.spice "set mode = 1\nset points = model_chain_1.txt"]
@@ -130,9 +132,19 @@ if {[catch {
     set tau [model::time_constant [measure::read_table model_lowpass_ac.txt 2]]
 
     # the chain's 24 points, kept for the datasheet
-    set chain [concat [measure::read_table model_chain_0.txt 3] [measure::read_table model_chain_1.txt 3]]
-    if {[llength $chain] != 24} {
-        error "the chain gave [llength $chain] points where 24 are expected"
+    set chain {}
+    foreach mode {0 1} {
+        set phases {}
+        foreach point [measure::read_table model_chain_$mode.txt 3] {
+            if {[lindex $point 0] != $mode} {
+                error "model_chain_$mode.txt holds a point of mode [lindex $point 0]"
+            }
+            lappend phases [expr {int([lindex $point 1])}]
+            lappend chain $point
+        }
+        if {$phases ne {0 30 60 90 120 150 180 210 240 270 300 330}} {
+            error "model_chain_$mode.txt holds the phases {$phases}"
+        }
     }
     set channel [open model_chain.txt w]
     puts $channel "# mode phase_deg vout_v"

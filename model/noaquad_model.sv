@@ -103,8 +103,8 @@ module noaquad_model #(
 
   // first-order lowpass, exact for an input that is constant over a step;
   // an undefined control pin or LO holds the state and makes the output NaN.
-  // Icarus 13 reports known vectors as unknown in $isunknown, so the test
-  // is a reduction instead.
+  // Icarus 13 can report a concatenation of known pins as unknown in
+  // $isunknown, so the test is a reduction instead.
   initial vout = V_OUT0;
 
   always begin

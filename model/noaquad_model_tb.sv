@@ -1,11 +1,5 @@
 `timescale 1ns/1ps
 
-// Reads cases from +cases=FILE, one a line:
-//   iq code amp phase tshort tinj tq lo_i lo_q
-// where code is 0 to 3 and lo_i, lo_q are 2 for a running LO or 0, 1 for a
-// held level. Each case settles for SETTLE time constants and prints
-//   iq code amp phase tshort tinj tq lo_i lo_q vout
-// to +out=FILE.
 module noaquad_model_tb #(
   parameter real G = -1.0,
   parameter real V_OUT0 = 0.0,
@@ -84,6 +78,8 @@ module noaquad_model_tb #(
       $fatal(1);
     end
 
+    // iq code amp phase tshort tinj tq lo_i lo_q, where an LO of 2 runs and
+    // 0 or 1 is held at that level
     while (!$feof(cases)) begin
       count = $fscanf(cases, "%d %d %f %f %d %d %d %d %d\n", mode, code, case_amp, case_phase,
                       short_pin, inj_pin, inj_lo, run_i, run_q);

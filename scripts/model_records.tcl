@@ -1,8 +1,3 @@
-# Tables for the datasheet from the model with the parameters that a model
-# bench run printed at each corner. Usage:
-#   tclsh scripts/model_records.tcl RUN OUT
-# where RUN holds model/CORNER/command.log and model/CORNER/model_chain.txt
-# (a signoff run's spec folder) and OUT receives the tables.
 source [file join [file dirname [info script]] model.tcl]
 
 set corners {typ slow fast}
@@ -96,7 +91,7 @@ proc write_table {path header columns rows} {
 
 lassign $argv run out
 if {$run eq "" || $out eq ""} {
-    fail "usage: tclsh scripts/model_records.tcl RUN OUT"
+    fail "usage: tclsh scripts/model_records.tcl RUN OUT, where RUN holds model/CORNER/command.log"
 }
 set work [file join build model_records]
 file mkdir $work $out
