@@ -146,133 +146,174 @@ C {lab_pin.sym} 720 -30 0 1 {name=l89 lab=inj}
 C {lab_pin.sym} 680 0 0 0 {name=l90 lab=tshort}
 C {lab_pin.sym} 720 30 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l92 lab=vss}
-T {selb = not(lo_i tqb + lo_q tq): the pins see one small gate each} -500 160 0 0 0.2 0.2 {}
+T {gi = nor(tq, tinjb), gq = nor(tqb, tinjb)} 900 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MGI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 880 -120 0 0 {name=l94 lab=tq}
+C {lab_pin.sym} 920 -90 0 1 {name=l95 lab=gi1}
+C {lab_pin.sym} 920 -120 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MGI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l97 lab=gi1}
+C {lab_pin.sym} 880 0 0 0 {name=l98 lab=tinjb}
+C {lab_pin.sym} 920 30 0 1 {name=l99 lab=gi}
+C {lab_pin.sym} 920 0 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -120 0 0 {name=MGI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -150 0 1 {name=l101 lab=gi}
+C {lab_pin.sym} 1080 -120 0 0 {name=l102 lab=tq}
+C {lab_pin.sym} 1120 -90 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1120 -120 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MGI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 1 {name=l105 lab=gi}
+C {lab_pin.sym} 1080 0 0 0 {name=l106 lab=tinjb}
+C {lab_pin.sym} 1120 30 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1120 0 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 0 {name=MGQ1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -150 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1280 -120 0 0 {name=l110 lab=tqb}
+C {lab_pin.sym} 1320 -90 0 1 {name=l111 lab=gq1}
+C {lab_pin.sym} 1320 -120 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MGQ2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l113 lab=gq1}
+C {lab_pin.sym} 1280 0 0 0 {name=l114 lab=tinjb}
+C {lab_pin.sym} 1320 30 0 1 {name=l115 lab=gq}
+C {lab_pin.sym} 1320 0 0 1 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -120 0 0 {name=MGQ1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -150 0 1 {name=l117 lab=gq}
+C {lab_pin.sym} 1480 -120 0 0 {name=l118 lab=tqb}
+C {lab_pin.sym} 1520 -90 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1520 -120 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MGQ2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l121 lab=gq}
+C {lab_pin.sym} 1480 0 0 0 {name=l122 lab=tinjb}
+C {lab_pin.sym} 1520 30 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1520 0 0 1 {name=l124 lab=vss}
+T {selb = not(lo_i gi + lo_q gq): the pins see one small gate each} -500 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 240 0 0 {name=MA1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 210 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} -520 240 0 0 {name=l94 lab=lo_i}
-C {lab_pin.sym} -480 270 0 1 {name=l95 lab=a1}
-C {lab_pin.sym} -480 240 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} -480 210 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} -520 240 0 0 {name=l126 lab=lo_i}
+C {lab_pin.sym} -480 270 0 1 {name=l127 lab=a1}
+C {lab_pin.sym} -480 240 0 1 {name=l128 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 240 0 0 {name=MA2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 210 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} -320 240 0 0 {name=l98 lab=tqb}
-C {lab_pin.sym} -280 270 0 1 {name=l99 lab=a1}
-C {lab_pin.sym} -280 240 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} -280 210 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} -320 240 0 0 {name=l130 lab=gi}
+C {lab_pin.sym} -280 270 0 1 {name=l131 lab=a1}
+C {lab_pin.sym} -280 240 0 1 {name=l132 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 380 0 0 {name=MA3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 350 0 1 {name=l101 lab=a1}
-C {lab_pin.sym} -520 380 0 0 {name=l102 lab=lo_q}
-C {lab_pin.sym} -480 410 0 1 {name=l103 lab=selb}
-C {lab_pin.sym} -480 380 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} -480 350 0 1 {name=l133 lab=a1}
+C {lab_pin.sym} -520 380 0 0 {name=l134 lab=lo_q}
+C {lab_pin.sym} -480 410 0 1 {name=l135 lab=selb}
+C {lab_pin.sym} -480 380 0 1 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 380 0 0 {name=MA4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 350 0 1 {name=l105 lab=a1}
-C {lab_pin.sym} -320 380 0 0 {name=l106 lab=tq}
-C {lab_pin.sym} -280 410 0 1 {name=l107 lab=selb}
-C {lab_pin.sym} -280 380 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} -280 350 0 1 {name=l137 lab=a1}
+C {lab_pin.sym} -320 380 0 0 {name=l138 lab=gq}
+C {lab_pin.sym} -280 410 0 1 {name=l139 lab=selb}
+C {lab_pin.sym} -280 380 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 240 0 0 {name=MA1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 210 0 1 {name=l109 lab=selb}
-C {lab_pin.sym} -120 240 0 0 {name=l110 lab=lo_i}
-C {lab_pin.sym} -80 270 0 1 {name=l111 lab=a2}
-C {lab_pin.sym} -80 240 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} -80 210 0 1 {name=l141 lab=selb}
+C {lab_pin.sym} -120 240 0 0 {name=l142 lab=lo_i}
+C {lab_pin.sym} -80 270 0 1 {name=l143 lab=a2}
+C {lab_pin.sym} -80 240 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 380 0 0 {name=MA2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 350 0 1 {name=l113 lab=a2}
-C {lab_pin.sym} -120 380 0 0 {name=l114 lab=tqb}
-C {lab_pin.sym} -80 410 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} -80 380 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} -80 350 0 1 {name=l145 lab=a2}
+C {lab_pin.sym} -120 380 0 0 {name=l146 lab=gi}
+C {lab_pin.sym} -80 410 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} -80 380 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MA3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 210 0 1 {name=l117 lab=selb}
-C {lab_pin.sym} 80 240 0 0 {name=l118 lab=lo_q}
-C {lab_pin.sym} 120 270 0 1 {name=l119 lab=a3}
-C {lab_pin.sym} 120 240 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 120 210 0 1 {name=l149 lab=selb}
+C {lab_pin.sym} 80 240 0 0 {name=l150 lab=lo_q}
+C {lab_pin.sym} 120 270 0 1 {name=l151 lab=a3}
+C {lab_pin.sym} 120 240 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 380 0 0 {name=MA4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 350 0 1 {name=l121 lab=a3}
-C {lab_pin.sym} 80 380 0 0 {name=l122 lab=tq}
-C {lab_pin.sym} 120 410 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 120 380 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 120 350 0 1 {name=l153 lab=a3}
+C {lab_pin.sym} 80 380 0 0 {name=l154 lab=gq}
+C {lab_pin.sym} 120 410 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 120 380 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=MSLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 210 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 280 240 0 0 {name=l126 lab=selb}
-C {lab_pin.sym} 320 270 0 1 {name=l127 lab=sel}
-C {lab_pin.sym} 320 240 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 320 210 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 280 240 0 0 {name=l158 lab=selb}
+C {lab_pin.sym} 320 270 0 1 {name=l159 lab=sel}
+C {lab_pin.sym} 320 240 0 1 {name=l160 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=MSLN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 350 0 1 {name=l129 lab=sel}
-C {lab_pin.sym} 280 380 0 0 {name=l130 lab=selb}
-C {lab_pin.sym} 320 410 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 320 380 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 320 350 0 1 {name=l161 lab=sel}
+C {lab_pin.sym} 280 380 0 0 {name=l162 lab=selb}
+C {lab_pin.sym} 320 410 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 320 380 0 1 {name=l164 lab=vss}
 T {stb = not(tshort + tinj sel), crb = not(inj selb)} 500 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 240 0 0 {name=MB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 210 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 480 240 0 0 {name=l134 lab=tshort}
-C {lab_pin.sym} 520 270 0 1 {name=l135 lab=b1}
-C {lab_pin.sym} 520 240 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 520 210 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 480 240 0 0 {name=l166 lab=tshort}
+C {lab_pin.sym} 520 270 0 1 {name=l167 lab=b1}
+C {lab_pin.sym} 520 240 0 1 {name=l168 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 380 0 0 {name=MB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 350 0 1 {name=l137 lab=b1}
-C {lab_pin.sym} 480 380 0 0 {name=l138 lab=tinj}
-C {lab_pin.sym} 520 410 0 1 {name=l139 lab=stb}
-C {lab_pin.sym} 520 380 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 520 350 0 1 {name=l169 lab=b1}
+C {lab_pin.sym} 480 380 0 0 {name=l170 lab=tinj}
+C {lab_pin.sym} 520 410 0 1 {name=l171 lab=stb}
+C {lab_pin.sym} 520 380 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 380 0 0 {name=MB3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 350 0 1 {name=l141 lab=b1}
-C {lab_pin.sym} 680 380 0 0 {name=l142 lab=sel}
-C {lab_pin.sym} 720 410 0 1 {name=l143 lab=stb}
-C {lab_pin.sym} 720 380 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 720 350 0 1 {name=l173 lab=b1}
+C {lab_pin.sym} 680 380 0 0 {name=l174 lab=sel}
+C {lab_pin.sym} 720 410 0 1 {name=l175 lab=stb}
+C {lab_pin.sym} 720 380 0 1 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 240 0 0 {name=MB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 210 0 1 {name=l145 lab=stb}
-C {lab_pin.sym} 680 240 0 0 {name=l146 lab=tshort}
-C {lab_pin.sym} 720 270 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 720 240 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 720 210 0 1 {name=l177 lab=stb}
+C {lab_pin.sym} 680 240 0 0 {name=l178 lab=tshort}
+C {lab_pin.sym} 720 270 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 720 240 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MB2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 210 0 1 {name=l149 lab=stb}
-C {lab_pin.sym} 880 240 0 0 {name=l150 lab=tinj}
-C {lab_pin.sym} 920 270 0 1 {name=l151 lab=b2}
-C {lab_pin.sym} 920 240 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 920 210 0 1 {name=l181 lab=stb}
+C {lab_pin.sym} 880 240 0 0 {name=l182 lab=tinj}
+C {lab_pin.sym} 920 270 0 1 {name=l183 lab=b2}
+C {lab_pin.sym} 920 240 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 0 {name=MB3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 350 0 1 {name=l153 lab=b2}
-C {lab_pin.sym} 880 380 0 0 {name=l154 lab=sel}
-C {lab_pin.sym} 920 410 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 920 380 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 920 350 0 1 {name=l185 lab=b2}
+C {lab_pin.sym} 880 380 0 0 {name=l186 lab=sel}
+C {lab_pin.sym} 920 410 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 920 380 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 240 0 0 {name=MC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 210 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 1080 240 0 0 {name=l158 lab=inj}
-C {lab_pin.sym} 1120 270 0 1 {name=l159 lab=crb}
-C {lab_pin.sym} 1120 240 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1120 210 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 1080 240 0 0 {name=l190 lab=inj}
+C {lab_pin.sym} 1120 270 0 1 {name=l191 lab=crb}
+C {lab_pin.sym} 1120 240 0 1 {name=l192 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 240 0 0 {name=MC2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 210 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 1280 240 0 0 {name=l162 lab=selb}
-C {lab_pin.sym} 1320 270 0 1 {name=l163 lab=crb}
-C {lab_pin.sym} 1320 240 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 1320 210 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 1280 240 0 0 {name=l194 lab=selb}
+C {lab_pin.sym} 1320 270 0 1 {name=l195 lab=crb}
+C {lab_pin.sym} 1320 240 0 1 {name=l196 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 380 0 0 {name=MC1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 350 0 1 {name=l165 lab=crb}
-C {lab_pin.sym} 1080 380 0 0 {name=l166 lab=inj}
-C {lab_pin.sym} 1120 410 0 1 {name=l167 lab=c1}
-C {lab_pin.sym} 1120 380 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 1120 350 0 1 {name=l197 lab=crb}
+C {lab_pin.sym} 1080 380 0 0 {name=l198 lab=inj}
+C {lab_pin.sym} 1120 410 0 1 {name=l199 lab=c1}
+C {lab_pin.sym} 1120 380 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 380 0 0 {name=MC2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 350 0 1 {name=l169 lab=c1}
-C {lab_pin.sym} 1280 380 0 0 {name=l170 lab=selb}
-C {lab_pin.sym} 1320 410 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 1320 380 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1320 350 0 1 {name=l201 lab=c1}
+C {lab_pin.sym} 1280 380 0 0 {name=l202 lab=selb}
+C {lab_pin.sym} 1320 410 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 1320 380 0 1 {name=l204 lab=vss}
 T {drivers: each drives the gates of two 20u switches} 500 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MDSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 480 600 0 0 {name=l174 lab=stb}
-C {lab_pin.sym} 520 630 0 1 {name=l175 lab=st}
-C {lab_pin.sym} 520 600 0 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 520 570 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 480 600 0 0 {name=l206 lab=stb}
+C {lab_pin.sym} 520 630 0 1 {name=l207 lab=st}
+C {lab_pin.sym} 520 600 0 1 {name=l208 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 740 0 0 {name=MDSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 710 0 1 {name=l177 lab=st}
-C {lab_pin.sym} 480 740 0 0 {name=l178 lab=stb}
-C {lab_pin.sym} 520 770 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 520 740 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 520 710 0 1 {name=l209 lab=st}
+C {lab_pin.sym} 480 740 0 0 {name=l210 lab=stb}
+C {lab_pin.sym} 520 770 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 520 740 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MDCP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 570 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 680 600 0 0 {name=l182 lab=crb}
-C {lab_pin.sym} 720 630 0 1 {name=l183 lab=cr}
-C {lab_pin.sym} 720 600 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 720 570 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 680 600 0 0 {name=l214 lab=crb}
+C {lab_pin.sym} 720 630 0 1 {name=l215 lab=cr}
+C {lab_pin.sym} 720 600 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 740 0 0 {name=MDCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 710 0 1 {name=l185 lab=cr}
-C {lab_pin.sym} 680 740 0 0 {name=l186 lab=crb}
-C {lab_pin.sym} 720 770 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 720 740 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 720 710 0 1 {name=l217 lab=cr}
+C {lab_pin.sym} 680 740 0 0 {name=l218 lab=crb}
+C {lab_pin.sym} 720 770 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 720 740 0 1 {name=l220 lab=vss}
 T {estimated wire loads: 10 fF on each IF input} 1100 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 620 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 590 0 1 {name=l189 lab=ifinp}
-C {lab_pin.sym} 1100 650 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 1100 590 0 1 {name=l221 lab=ifinp}
+C {lab_pin.sym} 1100 650 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1250 620 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1250 590 0 1 {name=l191 lab=ifinn}
-C {lab_pin.sym} 1250 650 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 1250 590 0 1 {name=l223 lab=ifinn}
+C {lab_pin.sym} 1250 650 0 1 {name=l224 lab=vss}
