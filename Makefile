@@ -13,7 +13,7 @@ comma := ,
 LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep clean
+.PHONY: all netlist layout typ test signoff source-cm offset-corners gain-change gain-mismatch headroom crossed timestep testmode-supply clean
 
 all: netlist layout
 
@@ -96,6 +96,12 @@ crossed: netlist layout
 	@signoff sim benches/crossed.toml gain linearity detect startup stability injection block_offset \
 	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
 	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
+
+# test-mode injection at typ with the supply alone at its two extremes
+testmode-supply: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim $(CONFIG) test_inject --corner typ --samples 0 --at vdd=1.08,1.32 -j 2 \
+	  > $(RECORDS)/testmode-supply.log 2>&1; status=$$?; cat $(RECORDS)/testmode-supply.log; exit $$status
 
 # each averaging bench at typ with its time step as built and halved
 # only the layouts whose scripts exist, so a cell still being drawn does not stop the record

@@ -124,6 +124,7 @@ Other targets:
 | `make gain-mismatch` | gain steps and phase spread over 30 mismatch samples at slow and fast (doc/runs/gain-mismatch.log) |
 | `make source-cm` | gain, linearity and detect at slow with the source common mode at 0.38 V (doc/runs/source-cm.log) |
 | `make gain-change` | gain-code change transients at slow and fast (doc/runs/gain-change.log) |
+| `make testmode-supply` | test-mode injection at typ with the supply at 1.08 and 1.32 V (doc/runs/testmode-supply.log) |
 
 The targets that write to doc/runs gate nothing. Their logs are committed as
 they were last run.
@@ -173,7 +174,7 @@ layout` writes.
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells: ota_if, ota_lp, ifgain, gain_decoder, mixer, lodrv, bias |
+| xschem | leaf cells: testmode, ota_if, ota_lp, ifgain, gain_decoder, mixer, lodrv, bias |
 | spice | hand-written parents: ifamp, lpf, noaquad |
 | layout | Magic scripts of the drawn cells, the GDS resistor-mark step and the picture script |
 | benches | ngspice testbenches, with Tcl post scripts in benches/post and the record configurations |

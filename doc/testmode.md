@@ -11,26 +11,28 @@ gain code and iq.
 
 ## Circuit
 
-The series switches are 20 um NMOS devices (PMOS halves would be off at the
-0.35 V common mode). Their 69 Ω at typ is taken out of Rin in ifgain, so the
-ladder unit stays 1 kΩ of source plus 9.02 kΩ. The on-resistance is 170 Ω at
-slow and 49 Ω at fast. It is common to all four gain steps, so the step error
-and the phase spread do not see it.
+The series switches are 20 um NMOS devices, because PMOS halves would be off
+at the 0.35 V common mode. Their on-resistance is 69 Ω at typ, 170 Ω at slow
+and 49 Ω at fast. The 69 Ω is taken out of Rin in ifgain, so the ladder unit
+stays 1 kΩ of source plus 9.02 kΩ at typ. The switches are common to all four
+gain steps, so the step error and the phase spread do not see them.
 
 The test source is a pair of 1 kΩ rppd resistors from vcm to the nodes tp and
-tn. While injecting, bias sources 10 uA into tp and sinks 10 uA from tn, both
-copies of iref through the same cascode mirrors as the amplifier bias, so tp
-and tn sit 10 mV above and below vcm and no net current is drawn from vcm. The
-Thevenin source is 20 mV differential behind 1 kΩ per side, the same impedance
-as the source of normal operation, so the chain's gain is the same in test.
-The reference depends on iref and on the rppd sheet resistance, and not on
-vdd.
+tn. While tinj is high, bias sources 10 uA into tp and sinks 10 uA from tn.
+Both currents are copies of iref from the same cascode mirrors as the
+amplifier bias, so tp and tn sit 10 mV above and below vcm and no net current
+is drawn from vcm. The Thevenin source is 20 mV differential behind 1 kΩ per
+side, the same impedance as the source of normal operation, so the chain's
+gain is the same in test. The reference depends on iref and on the rppd sheet
+resistance, and not on vdd.
 
 A commutator of four 20 um NMOS switches, the same size as the series
 switches, connects tp and tn to the amplifier inputs straight or crossed. The
 cell buffers lo_i and lo_q itself. A complex gate selects lo_i (tq = 0) or
 lo_q (tq = 1), and two gates with their own drivers make the straight and
-crossed commands, so the pins lo_i and lo_q each see one small gate.
+crossed commands, so the pins lo_i and lo_q each see one small gate. The
+select is enabled only while tinj is high, so nothing in the cell switches at
+the LO rate in normal operation or in the offset read.
 
 | port | direction | function |
 |---|---|---|
@@ -39,10 +41,10 @@ crossed commands, so the pins lo_i and lo_q each see one small gate.
 | lo_i, lo_q | in | LO pins of noaquad |
 | tshort, tinj, tq | in | test pins, static |
 | vcm | in | common mode from bias |
-| ib_injp, ib_injn | in | 10 uA sourced and sunk by bias, drawn only while tinj = 1 |
+| ib_injp, ib_injn | in | 10 uA sourced and sunk by bias, drawn only while tinj is high |
 
 noaquad's ports are `vdd vss inp inn lo_i lo_q iq g1 g0 tshort tinj tq iref
-outp outn vcm`.
+outp outn vcm`. The test pins are driven like the gain pins, rail to rail.
 
 ## States
 
@@ -51,20 +53,20 @@ outp outn vcm`.
 | 0 | 0 | normal | inp, inn through the series switches |
 | 1 | 0 | offset read | vcm through 1 kΩ on each side |
 | 1 | 1 | DC step | +20 mV differential (plus side higher) around vcm |
-| 0 | 1 | injection | ±20 mV, +20 mV while the selected LO is high and −20 mV while it is low |
+| 0 | 1 | injection | +20 mV while the selected LO is high, −20 mV while it is low |
 
 tq selects lo_i (0) or lo_q (1) for injection and is ignored in the other
-states. The 10 uA legs are off except while tinj = 1.
+states.
 
 ## Expected readings
 
-The readings below are at the pins at 18 dB, with G = −0.994 the lowpass DC
-gain and the chain's DC gain from the input to the pins −7.93 at typ.
+The readings are at the pins at 18 dB. The chain's DC gain from the input to
+the pins is −7.93 at typ, the lowpass alone giving G = −0.994.
 
-| step | pins | iq | good part reads at typ | it exposes |
+| step | pins high | iq | good part reads at typ | it exposes |
 |---|---|---|---|---|
-| offset read | tshort | 0 | the chain's offset times K, the same as with the inputs at rest | offset beyond its limit |
-| DC step, LO running | tshort, tinj | 0, then 1 | near zero, after the offset read is subtracted | a stopped lo_i or lo_q, which reads +158.6 mV (held high) or −158.6 mV (held low) |
+| offset read | tshort | 0 | the chain's offset, the same as with the inputs at rest | offset beyond its limit |
+| DC step, LO running | tshort, tinj | 0, then 1 | near zero against the offset read | a stopped LO: +158.6 mV with lo_i held high in I mode, −158.6 mV with lo_q held low in Q mode |
 | I injection | tinj | 0 | 154.2 mV | gain and sign |
 | Q injection | tinj, tq | 1 | 154.2 mV | Q sign, a dead lo_q |
 | Q injection read in I mode | tinj, tq | 0 | 4.4 mV, 2.8% of the full reading | quadrature |
@@ -72,28 +74,28 @@ gain and the chain's DC gain from the input to the pins −7.93 at typ.
 A held LO passes the step as DC, 8 × 20 mV at the mixer. With the LO running
 the step is chopped and averages out. Injection in phase with the selected LO
 would read 8 × 20 mV too if the IF amplifier passed every harmonic of the
-square wave. Its lag at the higher harmonics lowers the reading by 3%, and
-moves the same 3% into the quadrature reading.
+square wave. Its lag at the higher harmonics lowers the reading by about 3%
+and moves the same amount into the quadrature reading.
 
 The expected injection reading is 20 mV times G times the square-wave
 response of the IF amplifier, S = (8/π²) Σ Re(H_k)/k² over the odd harmonics
-k = 1 to 99 of 1 MHz, where H_k is the amplifier's gain from the differential
+k = 1 to 99 of 1 MHz. H_k is the amplifier's gain from the differential
 source to ifp − ifn in normal operation, taken by .ac in the same run. In
 quadrature (tq = 1, iq = 0) the response is −(8/π²) Σ (−1)^((k−1)/2) Im(H_k)/k².
-Both sums are measure::square_response in scripts/measure.tcl, tested in
-tests/testmode_test.tcl. The harmonics beyond the 99th add less than 0.4% of
-the DC gain even unfiltered.
+Both sums are measure::square_response in scripts/measure.tcl. The harmonics
+above the 99th could add at most 0.4% of the DC gain, and the IF amplifier
+cuts them far below that.
 
-Under mismatch the held DC step also carries ota_if's own offset times 8,
+Under mismatch a held DC step also carries ota_if's own offset times eight,
 which the LO no longer chops. The DC step bench therefore reads each state
-against an offset read in the same LO state, as a tester must.
+against an offset read in the same LO state, and a tester must do the same.
 
 ## Figures
 
-Schematic of every cell but ota_lp and the mixer, which are extracted
-(capacitance only), with no mismatch. Commands: `signoff sim
-signoff/noaquad.toml test_inject --corner CORNER --samples 0` and the same for
-test_dcstep.
+The test_inject and test_dcstep figures come from `signoff sim
+signoff/noaquad.toml BENCH --corner typ,slow,fast --samples 0`, on the
+schematics of every cell but ota_lp and the mixer, which are simulated from
+their extracted layouts (capacitance only), without mismatch.
 
 | figure | row limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -101,32 +103,56 @@ test_dcstep.
 | Q injection reading, iq = 1 (mV) | | 154.2 | 168.1 | 140.2 |
 | Q injection reading, iq = 0 (mV) | | 4.38 | 4.74 | 3.90 |
 | expected injection reading (mV) | | 154.1 | 155.6 | 151.9 |
-| I injection error (%) | ±15 | 0.05 | 8.01 | −7.73 |
+| I injection error (%) | ±15 | 0.06 | 8.01 | −7.73 |
 | Q injection error (%) | ±15 | 0.08 | 8.05 | −7.72 |
 | quadrature reading (% of full) | 10 | 2.85 | 3.04 | 2.57 |
 | DC step, LO running, I mode (mV) | ±8 | 0.005 | 0.020 | −0.012 |
-| DC step, LO running, Q mode (mV) | ±8 | 0.019 | 0.023 | 0.014 |
+| DC step, LO running, Q mode (mV) | ±8 | 0.022 | 0.030 | 0.014 |
 | DC step, lo_i held high (mV) | | 158.56 | 172.82 | 144.06 |
-| DC step, held, against the chain's DC gain × 20 mV (%) | ±15 | −0.05 | 7.78 | −7.72 |
+| DC step held, against the chain's DC gain × 20 mV (%) | ±15 | −0.05 | 7.78 | −7.72 |
 
-The readings move with the rppd sheet resistance, 10% high at slow and 10% low
-at fast, and against the supply, which is lowest at slow. The expected
-readings use the nominal 20 mV, so the errors show the same spread. The limit
-of ±15% leaves room for the resistor corners, their temperature coefficient
-and mirror error, and still catches a lost or doubled gain and a wrong sign.
+The supply alone moves the I injection reading by 0.4 mV: 153.9 mV at 1.08 V
+and 154.3 mV at 1.32 V against 154.2 mV at 1.2 V, at tt and 27 °C (`make
+testmode-supply`, doc/runs/testmode-supply.log). Across the corners the
+readings follow the rppd sheet resistance, 10% high at slow and 10% low at
+fast, less 1.1% of temperature coefficient, and so run against the supply,
+which is lowest at slow. The expected readings use the nominal 20 mV, so the
+errors show the same spread. The limit of ±15% leaves room for the resistor
+corners, their temperature coefficient and mirror error, and still catches a
+lost or doubled gain and a wrong sign.
+
+The offset read was taken in the offset bench over its 30 mismatch samples at
+typ (`signoff sim signoff/noaquad.toml offset --corner typ --samples 30`).
+Referred to the input, it differs from the offset of the same sample by
+OFFSETREAD, against a limit of ±0.3 mV.
+
+Halving the largest time step from 20 ns to 10 ns (`--at max_step=10n`, typ)
+moved the I injection error from 0.057% to 0.059% and the running DC step in
+I mode from 0.0046 mV to 0.0052 mV, each far below a tenth of its margin.
+
+Run times on the loaded 8-core machine, one ngspice thread: test_inject 100
+to 120 s a corner, test_dcstep 120 to 140 s, and the offset bench about 80 s
+a sample with the offset read added.
 
 ## Effect in normal operation
 
 With the test pins low the rows of signoff/noaquad.toml moved as below
-(`signoff sim signoff/noaquad.toml BENCH --corner typ,slow,fast --samples 0`).
+(`signoff sim signoff/noaquad.toml BENCH --corner typ,slow,fast --samples 0`,
+typ / slow / fast).
 
-| row | before typ / slow / fast | with the test cell |
+| row | without the test cell | with the test cell |
 |---|---|---|
 | gain_step (dB) | 0.083 / 0.057 / 0.128 | 0.083 / 0.056 / 0.128 |
 | phase_spread (deg) | 0.40 / 0.16 / 0.69 | 0.40 / 0.17 / 0.69 |
-| linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | 0.0080 / 0.0145 / 0.0170 |
-| detect (% FS) | 0.012 / 0.012 / 0.039 | 0.013 / 0.010 / 0.039 |
+| linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | LINEARITY |
+| detect (% FS) | 0.012 / 0.012 / 0.039 | 0.0125 / 0.0102 / 0.0390 |
 | if_margin (deg) | 60.5 / 57.1 / 62.3 | 60.5 / 56.9 / 62.3 |
+| startup, typ (us) | 0.47 | 0.47 |
+| power, typ (mW) | 0.74 | 0.74 |
+| noise, typ (uVrms) | 12.13 | 12.13 |
 
-The series switch's on-resistance changes with the signal, most at slow and
-cold, which is the rise in nonlinearity at slow.
+The on-resistance of the series switches changes with the signal, most at
+slow and cold, which raises the nonlinearity at slow. The detect, stability,
+startup, power and noise figures were taken before the select logic was held
+static outside injection, which removed its switching at the LO rate in
+normal operation.
