@@ -124,15 +124,17 @@ lost or doubled gain and a wrong sign.
 The offset read was taken in the offset bench over its 30 mismatch samples at
 typ (`signoff sim signoff/noaquad.toml offset --corner typ --samples 30`).
 Referred to the input, it differs from the offset of the same sample by
-OFFSETREAD, against a limit of ±0.3 mV.
+−0.41 to +0.45 uV, against a limit of ±0.3 mV. The offset row itself read
+−0.95 to +0.82 mV (mean ∓ 3σ) in the same run, against ±3 mV.
 
 Halving the largest time step from 20 ns to 10 ns (`--at max_step=10n`, typ)
 moved the I injection error from 0.057% to 0.059% and the running DC step in
 I mode from 0.0046 mV to 0.0052 mV, each far below a tenth of its margin.
 
 Run times on the loaded 8-core machine, one ngspice thread: test_inject 100
-to 120 s a corner, test_dcstep 120 to 140 s, and the offset bench about 80 s
-a sample with the offset read added.
+to 120 s a corner, test_dcstep 120 to 140 s, and the offset bench with the
+offset read added 72 s a sample (36 minutes for the 30 samples on one
+thread).
 
 ## Effect in normal operation
 
@@ -144,15 +146,19 @@ typ / slow / fast).
 |---|---|---|
 | gain_step (dB) | 0.083 / 0.057 / 0.128 | 0.083 / 0.056 / 0.128 |
 | phase_spread (deg) | 0.40 / 0.16 / 0.69 | 0.40 / 0.17 / 0.69 |
-| linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | LINEARITY |
+| linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | 0.0122 / 0.0147 / 0.0205 |
 | detect (% FS) | 0.012 / 0.012 / 0.039 | 0.0125 / 0.0102 / 0.0390 |
 | if_margin (deg) | 60.5 / 57.1 / 62.3 | 60.5 / 56.9 / 62.3 |
+| offset, typ, 30 samples (mV) | −1.10 to +1.03 | −0.95 to +0.82 |
 | startup, typ (us) | 0.47 | 0.47 |
 | power, typ (mW) | 0.74 | 0.74 |
 | noise, typ (uVrms) | 12.13 | 12.13 |
 
 The on-resistance of the series switches changes with the signal, most at
-slow and cold, which raises the nonlinearity at slow. The detect, stability,
-startup, power and noise figures were taken before the select logic was held
-static outside injection, which removed its switching at the LO rate in
-normal operation.
+slow and cold, which raises the nonlinearity at slow. Every figure stays far
+inside its limit. The detect, startup and power figures were taken
+before the select logic was held static outside injection, which removed its
+switching at the LO rate in normal operation. The gain, linearity, stability,
+offset and noise figures were taken after. The offset samples are not the
+same draws as before, because every added instance moves the mismatch draws
+of the instances after it.
