@@ -156,9 +156,10 @@ typ / slow / fast).
 
 The on-resistance of the series switches changes with the signal, most at
 slow and cold, which raises the nonlinearity at slow. Every figure stays far
-inside its limit. The detect, startup and power figures were taken
-before the select logic was held static outside injection, which removed its
-switching at the LO rate in normal operation. The gain, linearity, stability,
-offset and noise figures were taken after. The offset samples are not the
+inside its limit. The detect figures at slow and fast, startup and
+power were taken before the select logic was held static outside injection,
+which removed its switching at the LO rate in normal operation. The gain,
+linearity, stability, offset and noise figures and detect at typ (0.0125%)
+were taken after. The offset samples are not the
 same draws as before, because every added instance moves the mismatch draws
 of the instances after it.
