@@ -138,6 +138,7 @@ Other targets:
 | `make model-records` | the model's curves and test-mode readings for the datasheet, from the parameters that a model bench run printed (`RUN=`, default build/model-run/spec), into doc/runs/model-*.txt |
 | `make model-window` | the model bench's one-cycle mixer average against later windows, every corner (doc/runs/model-window.log) |
 | `make model-fault` | the model bench at typ on a copy with tests/faults/decoder_port_order.patch applied (doc/runs/model-fault.log) |
+| `make testmode-supply` | test-mode injection at typ with the supply at 1.08 and 1.32 V (doc/runs/testmode-supply.log) |
 
 The targets that write to doc/runs gate nothing. Their logs are committed as
 they were last run.
@@ -188,7 +189,7 @@ layout` writes.
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells: ota_if, ota_lp, ifgain, gain_decoder, mixer, lodrv, bias |
+| xschem | leaf cells: testmode, ota_if, ota_lp, ifgain, gain_decoder, mixer, lodrv, bias |
 | spice | hand-written parents: ifamp, lpf, noaquad |
 | rtl | the test-mode sequencer (doc/sequencer.md) |
 | flow | the sequencer's OpenROAD configuration, constraints and run script |
