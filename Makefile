@@ -121,7 +121,9 @@ timestep: netlist layout
 # that its benches left in their run folders
 datasheet:
 	tclsh scripts/datasheet.tcl doc/datasheet.in.md $(DATASHEET_RUN) "$(DATASHEET_LABEL)" doc/datasheet.md
-	gnuplot -e "run='$(DATASHEET_RUN)/noaquad/spec'; out='doc/images'" doc/plots.gp
+	tclsh scripts/datasheet.tcl doc/results.in.md $(DATASHEET_RUN) "$(DATASHEET_LABEL)" README.md
+	tclsh scripts/model_records.tcl $(DATASHEET_RUN)/noaquad/spec $(RECORDS)
+	gnuplot -e "run='$(DATASHEET_RUN)/noaquad/spec'; out='doc/images'; records='$(RECORDS)'" doc/plots.gp
 
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ota_lp.gds doc/images/ota_lp.png

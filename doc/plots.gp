@@ -3,8 +3,9 @@
 
 if (!exists("run")) run = 'build/signoff/noaquad/spec'
 if (!exists("out")) out = 'doc/images'
+if (!exists("records")) records = 'doc/runs'
 
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set grid
 set key top right
 corners = "typ slow fast"
@@ -26,6 +27,7 @@ unset multiplot
 
 # differential loop gains at typ
 set output out.'/loops.png'
+set xrange [10:1e9]
 set multiplot layout 2,1
 set xlabel ""
 set ylabel "|T| (dB)"
@@ -42,6 +44,7 @@ plot for [code in "00 01 10 11"] sprintf('%s/stability/typ/loop_if_dm_%s.txt', r
     sprintf('%s/stability/typ/loop_lp_dm.txt', run) using 1:(phase($2, $3)) with lines title 'lowpass'
 unset multiplot
 set key top right
+set autoscale x
 
 # input-referred noise density, LO static with the folded IF share
 set output out.'/noise.png'
@@ -61,10 +64,23 @@ set key bottom right
 plot for [corner in corners] sprintf('%s/settling/%s/step_points.txt', run, corner) \
     using 1:($2 * 1000) with lines title corner
 
-# DC output against amplitude at 18 dB
+# DC output against amplitude at 18 dB, transistors over the model at typ
 set output out.'/amplitude.png'
 set xlabel "input amplitude (mV peak differential)"
 set ylabel "outp - outn (mV)"
 set key top left
-plot for [corner in corners] sprintf('%s/linearity/%s/linearity_points.txt', run, corner) \
-    using ($1 * 1000):($2 * 1000) with linespoints title corner
+plot records.'/model-amplitude.txt' using 1:($2 * 1000) with lines title 'model, typ', \
+    for [corner in corners] sprintf('%s/linearity/%s/linearity_points.txt', run, corner) \
+    using ($1 * 1000):($2 * 1000) with points title 'transistors, '.corner
+
+# DC output against phase at 40 mV and 18 dB, transistors over the model at typ
+set output out.'/phase.png'
+set xlabel "input phase against lo_i (deg)"
+set ylabel "outp - outn (mV)"
+set xrange [0:360]
+set xtics 30
+set key bottom left
+plot records.'/model-phase.txt' using 1:($2 * 1000) with lines title 'model, I', \
+    records.'/model-phase.txt' using 1:($3 * 1000) with lines title 'model, Q', \
+    records.'/model-chain.txt' using ($1 == 0 ? $2 : NaN):($3 * 1000) with points pt 7 title 'transistors, I', \
+    records.'/model-chain.txt' using ($1 == 1 ? $2 : NaN):($3 * 1000) with points pt 5 title 'transistors, Q'

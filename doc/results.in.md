@@ -1,0 +1,25 @@
+| figure | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|
+@row noaquad offset | input-referred offset at 18 dB, mean ± 3σ | ±3 | mV | transistors, core extracted
+@row noaquad gain_step | gain step error, worst of 6, 12, 18 dB | 0.5 | dB | transistors, core extracted
+@row noaquad phase_spread | phase spread at 1 MHz over the four codes | 5 | deg | transistors, core extracted
+@row noaquad linearity | nonlinearity, 2 to 40 mV at 18 dB | 1 | % FS | transistors, core extracted
+@row noaquad settling | error 150 us after a 20 to 40 mV step, input at 0° | 1 | % | transistors, core extracted
+@row noaquad settling_45 | the same, input at 45° | 1 | % | transistors, core extracted
+@row noaquad power | supply power at full scale | 1.6 | mW | transistors, core extracted
+@row noaquad detect | residual of the joint I and Q cosine fit | 1 | % FS | transistors, core extracted
+@row noaquad detect_typ | settled pins against the mixer average | 1 | % FS | transistors, core extracted
+@row noaquad if_margin | IF loop phase margin, worst code | ≥ 45 | deg | transistors, core extracted
+@row noaquad if_cm_margin | IF common-mode loop phase margin | ≥ 45 | deg | transistors, core extracted
+@row noaquad lp_margin | lowpass loop phase margin | ≥ 45 | deg | transistors, core extracted
+@row noaquad lp_cm_margin | lowpass common-mode loop phase margin | ≥ 45 | deg | transistors, core extracted
+@row noaquad startup | start-up after the supply ramp | 20 | us | transistors, core extracted
+@row noaquad noise | input-referred noise in the filter band, stretch (estimate) | 15 | uVrms | transistors, core extracted
+@row noaquad ripple | 1 and 2 MHz ripple at 40 mV, stretch | 5 | mV p-p | transistors, core extracted
+@row noaquad model | model against the transistors, DC output against phase | 2 | % FS | model and transistors, core extracted
+@row noaquad sequencer | sequencer testbench failures | 0 | | model
+@row noaquad sequencer_reset | sequencer outputs unknown after reset | 0 | | logic
+@row noaquad flow_setup_slow | sequencer setup slack at slow | ≥ 0 | ns | OpenROAD flow
+@row noaquad flow_hold_fast | sequencer hold slack at fast | ≥ 0 | ns | OpenROAD flow
+@row ota_lp offset | ota_lp input-referred offset in its lowpass loop, mean ± 3σ | ±3 | mV | extracted
+@row mixer injection | mixer charge injection referred to the input, mean ± 3σ | ±300 | uV | extracted
