@@ -78,6 +78,7 @@ that the figures above were made with.
 | KLayout, with its Python module under `$PYTHON_EXE` | 0.30.8 | DRC, the resistor marks of the layout scripts and the layout pictures |
 | Tcl (tclsh) | 8.6 | post scripts, measurement code and its tests |
 | GNU make, patch | 4.4, 2.8 | the targets below and the planted faults |
+| gnuplot (Debian's gnuplot-nox) | 6.0 | the datasheet's plots (`make datasheet`, not run by CI) |
 | Icarus Verilog (iverilog, vvp) | 13.0 | the real-number model and its bench, the sequencer's benches and its co-simulation in ngspice |
 | OpenROAD flow scripts, with OpenROAD and Yosys, under `$FLOW_HOME` | OpenROAD 26Q2, Yosys 0.69 | the sequencer's flow |
 
@@ -102,6 +103,8 @@ Other targets:
 | `make gain-mismatch` | gain steps and phase spread over 30 mismatch samples at slow and fast (doc/runs/gain-mismatch.log) |
 | `make source-cm` | gain, linearity and detect at slow with the source common mode at 0.38 V (doc/runs/source-cm.log) |
 | `make gain-change` | gain-code change transients at slow and fast (doc/runs/gain-change.log) |
+| `make datasheet` | doc/datasheet.md, the README's results table, the model's tables in doc/runs and the plots in doc/images, from a whole signoff run (`DATASHEET_RUN=`, default build/signoff, and `DATASHEET_LABEL=`, the words that name the run) |
+| `make pictures` | the layout pictures in doc/images, from the GDS that `make layout` writes |
 | `make sequencer` | Icarus builds of the sequencer's benches and of the sequencer for the co-simulation, into build/logic; the co-simulation benches need them |
 | `make flow` | the sequencer through the stock OpenROAD flow at slow and fast, into build/flow (doc/sequencer.md) |
 | `make model-run` | the model bench at every corner, into build/model-run (doc/runs/model.log) |
