@@ -71,7 +71,7 @@ was drawn.
      - The straight mixer pair closes while the selected LO is high. g and G
        are signed in every deck, and Q mode reads sin(phi - theta).
      - Row detect, whose joint fit takes one positive amplitude for both
-       modes; the model bench once built.
+       modes; row model, in I and Q mode with g, theta and G signed.
    * - DR7
      - The mixer's PMOS halves are off at 0.35 V, so they cancel no charge.
      - minor
@@ -120,8 +120,16 @@ was drawn.
        vcm, a stopped LO that reads as valid, a short settle count, a slow
        I/Q change.
      - minor
-     - Carried into the test-mode and sequencer descriptions.
-     - Test-mode and sequencer benches, not built yet (signoff/pending).
+     - The injection is 10 uA copies of iref through rppd, so it follows
+       iref and the sheet resistance, not vdd, and its expected reading
+       uses the square-wave response. The inputs are disconnected in every
+       test state and the reference draws no net current from vcm. A held
+       LO reads about 159 mV in the DC step. Each step settles 200 us,
+       with 180 us as the least the sequencer accepts, and the I/Q change
+       is a step of its own with the same count.
+     - Rows test_dcstep_*, test_inject_* and test_offset at every corner;
+       ``make testmode-supply``; rows sequencer and cosim_* (the DC step
+       in I and Q mode co-simulated at slow too).
    * - R1
      - Slow, 1.08 V, 0 dB: while vdd is low the PMOS pairs are off, the
        second-stage loads pull the outputs to vdd and equal feedback
