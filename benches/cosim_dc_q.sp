@@ -7,5 +7,6 @@ noaquad cosim_dc_q: the sequencer, started at the DC step in Q, drives the chain
 
 * near zero: a quarter of the 160 mV that a held LO reads
 .param window_low_mv=-40 window_high_mv=40
+.param trapezoidal=0
 .include $ROOT/benches/sequencer_cosim.spice
 .end

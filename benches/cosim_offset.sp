@@ -7,5 +7,6 @@ noaquad cosim_offset: the sequencer, started at the offset read, drives the chai
 
 * the offset row's 3 mV input-referred limit times the chain gain (2/pi)*8
 .param window_low_mv=-15.28 window_high_mv=15.28
+.param trapezoidal=0
 .include $ROOT/benches/sequencer_cosim.spice
 .end

@@ -1,7 +1,8 @@
 * noaquad driven by the sequencer in d_cosim, read at one sample pulse
 * a deck sets the model sequencer (d_cosim, the sequencer started at its step)
 * and first_tshort first_tinj first_tq first_iq (the step's pins) and
-* window_low_mv window_high_mv (the tester's window for the reading)
+* window_low_mv window_high_mv (the tester's window for the reading), and
+* trapezoidal (1 for trapezoidal integration, 0 for gear)
 
 * supply, reference, IF source at rest, LO, gain pins at 18 dB and output load
 * as in benches/fixture.spice
@@ -49,6 +50,7 @@ xdut vdd 0 inp inn lo_i lo_q iq g1 g0 tshort tinj tq iref outp outn vcm noaquad
 
 .csparam first_tshort={first_tshort} first_tinj={first_tinj} first_tq={first_tq} first_iq={first_iq}
 .csparam window_low_mv={window_low_mv} window_high_mv={window_high_mv} vdd_level={vdd}
+.csparam trapezoidal={trapezoidal}
 
 .control
 set num_threads=1
@@ -59,6 +61,13 @@ set num_threads=1
 * 0.03 mV (doc/notes/sequencer-cosim-cost.md) at a sixth of the cost.
 set xtrtol=7
 option reltol=2e-3 abstol=1e-9 chgtol=1e-12 vntol=1e-5
+
+* With gear and these tolerances the DC step in I mode stopped on its time
+* step at an LO edge at typ and slow (doc/notes/cosim-time-step.md); that
+* deck integrates by the trapezoidal rule, which ran at every corner.
+if trapezoidal = 1
+  option method=trap
+end
 
 * the sample comes 200 us after the step starts at the 1.75 us clock edge
 tran 10n 203u 0 100n

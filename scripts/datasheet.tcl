@@ -77,7 +77,8 @@ proc datasheet::number {value} {
 }
 
 # least, typical and greatest of one row; a sampled row gives its two
-# 3-sigma bounds at typ, which both stand in the typical column
+# 3-sigma bounds or one value a sample at typ, whose span stands in the
+# typical column
 proc datasheet::span {values row} {
     if {![dict exists $values $row]} {
         error "datasheet: row $row is not in the run"
@@ -87,7 +88,7 @@ proc datasheet::span {values row} {
     foreach entry [dict get $values $row] {
         lassign $entry where value
         lappend all $value
-        if {[lindex [split $where ,] 0] eq "typ"} {
+        if {[lindex [split $where " ,"] 0] eq "typ"} {
             lappend typical $value
         }
     }
@@ -201,7 +202,7 @@ proc datasheet::splice {existing text template_path label} {
     }
     set head [string range $existing 0 [expr {$first + [string length $begin]}]]
     set tail [string range $existing $last end]
-    return "$head<!-- figures from $label -->\n$text\n$tail"
+    return "${head}Figures from $label.\n\n$text\n$tail"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {

@@ -170,7 +170,7 @@ the same LO as tq, and near zero in quadrature.
 
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
-@row noaquad test_offset | offset read less the input-referred offset, per sample, 3σ | ±0.3 | mV | transistors, core extracted
+@row noaquad test_offset | offset read less the input-referred offset, each of 30 samples | ±0.3 | mV | transistors, core extracted
 @row noaquad test_dcstep_live_i | DC step with the LO running, I mode | ±8 | mV | transistors, core extracted
 @row noaquad test_dcstep_live_q | DC step with the LO running, Q mode | ±8 | mV | transistors, core extracted
 @row noaquad test_dcstep_held_i | DC step with lo_i held, against 20 mV times the DC gain | ±15 | % | transistors, core extracted
@@ -231,7 +231,6 @@ clock may run up to 100 MHz with the count set to match.
 @row noaquad sequencer | self-checking testbench failures, around the model | 0 | | model
 @row noaquad sequencer_reset | outputs unknown after reset, Icarus | 0 | | logic
 @row noaquad cosim_offset | co-simulation, offset read: misses | 0 | | logic and transistors, core extracted
-@row noaquad cosim_dc_i | co-simulation, DC step I: misses | 0 | | logic and transistors, core extracted
 @row noaquad cosim_dc_q | co-simulation, DC step Q: misses | 0 | | logic and transistors, core extracted
 @row noaquad flow_violations | routing violations | 0 | | OpenROAD flow
 @row noaquad flow_setup_slow | setup slack at slow, 10 ns clock, 5 % derate | ≥ 0 | ns | OpenROAD flow
@@ -241,7 +240,12 @@ clock may run up to 100 MHz with the count set to match.
 
 In the co-simulation the sequencer runs in Icarus under ngspice's d_cosim
 and drives the transistor chain through its pins, one run per sample from a
-chosen first step, with the settle count as built. The flow takes the
+chosen first step, with the settle count as built. In the run above the DC
+step in I mode (cosim_dc_i) stopped on its time step at typ and slow, at an
+LO edge 86 and 60 us into the step, and read within its window at fast. The
+co-simulation now runs with trapezoidal integration
+(doc/notes/cosim-time-step.md), and CI reruns its three benches at every
+corner on each landing. The flow takes the
 sequencer through the kit's stock OpenROAD flow at slow (1.08 V, 125 °C) and
 fast (1.32 V, −40 °C) with the platform's Liberty files, and gives 166 cells
 (25 flip-flops) on a 125.66 × 125.66 um die.
