@@ -158,13 +158,17 @@ its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list, signoff/pending, which CI prints.
 
 There are three configurations. signoff/noaquad.toml holds every locked row
-of the chain. signoff/ota_lp.toml and signoff/mixer.toml are the drawn
+of the chain, with the model bench, the sequencer's benches and flow, and the
+test mode's own rows. signoff/ota_lp.toml and signoff/mixer.toml are the drawn
 blocks, each with DRC, LVS, extraction and one row of its own: the
 input-referred offset of ota_lp in its lowpass loop, and the DC output of the
-quad from charge injection referred to the chain input. Each configuration
-plants its own fault: a ladder tap on the wrong unit and the decoder's tap2
-and tap4 pins drawn in each other's place (both caught by gain_step), and an
-input-pair finger drained into the wrong side (caught by LVS).
+quad from charge injection referred to the chain input. Four faults are
+planted: a ladder tap on the wrong unit and the decoder's tap2 and tap4 pins
+drawn in each other's place (both caught by gain_step; the second moves the
+model bench's g for codes 01 and 10), the sequencer's last step keeping iq
+from the step before (caught by the sequencer's testbench), and, in
+signoff/ota_lp.toml, an input-pair finger drained into the wrong side (caught
+by LVS).
 
 ## Layout
 
