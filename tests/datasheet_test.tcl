@@ -1,27 +1,5 @@
 source [file join [file dirname [info script]] .. scripts datasheet.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $message"
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 set runs [file join [file dirname [info script]] cases datasheet]
 set minus \u2212
@@ -73,5 +51,4 @@ fails garbled {datasheet::read_values [file join $runs garbled spec values.csv]}
 fails missing {datasheet::read_values [file join $runs nothing spec values.csv]} "*no file*"
 fails missing_log {datasheet::read_printed [file join $runs noaquad spec model none run.log]} "*no file*"
 
-puts "datasheet: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish datasheet

@@ -1,20 +1,6 @@
+source [file join [file dirname [info script]] harness.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-
-set passed 0
-set failed 0
-set failures {}
-
-proc check {name condition} {
-  global passed failed failures
-  if {[uplevel 1 [list expr $condition]]} {
-    incr passed
-  } else {
-    incr failed
-    lappend failures $name
-    puts "FAIL $name"
-  }
-}
 
 # exit status and output of the flow script reading a finished run
 proc read_run {folder} {
@@ -42,5 +28,4 @@ puts ""
 if {[llength $failures] > 0} {
   puts "failed: [join $failures {, }]"
 }
-puts "flow: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish flow

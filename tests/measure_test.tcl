@@ -1,38 +1,5 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
-
-set passed 0
-set failed 0
-set failures {}
-
-proc check {name condition} {
-    global passed failed failures
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        lappend failures $name
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed failures
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error: $message"
-    } else {
-        puts "FAIL $name: no error"
-    }
-    incr failed
-    lappend failures $name
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 set pi [expr {acos(-1.0)}]
 set cases [file join [file dirname [info script]] cases]
@@ -250,9 +217,4 @@ check step_sign {![dict get [measure::step_check 60.0 58.4 45.0 ""] holds] && ![
 fails step_unmet {measure::step_check 1.2 1.1 "" 1.0} "*does not meet*"
 fails step_no_limit {measure::step_check 1.2 1.1 "" ""} "*without a limit*"
 
-puts ""
-if {[llength $failures] > 0} {
-    puts "failed: [join $failures {, }]"
-}
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish measure

@@ -1,35 +1,5 @@
 source [file join [file dirname [info script]] .. scripts model.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error: $message"
-    } else {
-        puts "FAIL $name: no error"
-    }
-    incr failed
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 set pi [expr {acos(-1.0)}]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -224,5 +194,4 @@ bench_fails bench_no_cells [list SIGNOFF_DIR $run \
     SIGNOFF_HEADER [file join $cases model_header_empty.spice] \
     SIGNOFF_NETLIST [file join $cases model_cells_empty.spice]] "*simulation failed*"
 
-puts "model_test: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish model_test

@@ -1,22 +1,8 @@
+source [file join [file dirname [info script]] harness.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set work [file join $root build tests sequencer]
 cd $root
-
-set passed 0
-set failed 0
-set failures {}
-
-proc check {name condition} {
-  global passed failed failures
-  if {[uplevel 1 [list expr $condition]]} {
-    incr passed
-  } else {
-    incr failed
-    lappend failures $name
-    puts "FAIL $name"
-  }
-}
 
 # a make target of the benches on a given RTL file, built into a folder of its own
 proc bench {target rtl folder {parameters ""}} {
@@ -89,5 +75,4 @@ puts ""
 if {[llength $failures] > 0} {
   puts "failed: [join $failures {, }]"
 }
-puts "sequencer: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish sequencer

@@ -1,38 +1,5 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
-
-set passed 0
-set failed 0
-set failures {}
-
-proc check {name condition} {
-    global passed failed failures
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        lappend failures $name
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed failures
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error: $message"
-    } else {
-        puts "FAIL $name: no error"
-    }
-    incr failed
-    lappend failures $name
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 set pi [expr {acos(-1.0)}]
 set cases [file join [file dirname [info script]] cases]
@@ -114,8 +81,4 @@ fails readings_garbled {measure::read_table [file join $cases readings_garbled.t
 fails readings_short {measure::injection $chain 1e6 {{0 0}} -1.0 0.0 0.02} "*tq iq vout*"
 fails zero_response {measure::injection [harmonics 0.0 0.0] 1e6 $readings -1.0 0.0 0.02} "*zero*"
 
-puts "testmode: $passed passed, $failed failed"
-if {$failed > 0} {
-    puts "failed: $failures"
-    exit 1
-}
+finish testmode
