@@ -37,10 +37,13 @@ proc flow_figures {work} {
     dict set figures {*}$line
   }
   foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns
-                electrical_violations antenna_violations} {
+                clock_period_ns unconstrained_endpoints electrical_violations antenna_violations} {
     if {![dict exists $figures $name]} {
       error "$name missing from 6_figures.txt"
     }
+  }
+  if {![string is integer -strict [dict get $figures unconstrained_endpoints]]} {
+    error "unconstrained endpoint count [dict get $figures unconstrained_endpoints] is not a count"
   }
 
   # detailed-route markers after the last iteration
@@ -57,9 +60,35 @@ proc flow_figures {work} {
   return $figures
 }
 
-proc print_figures {figures} {
+# The count of unconstrained endpoints is printed in any case, the slacks
+# only when every endpoint has a clock. An endpoint without one has no slack,
+# and OpenSTA then reports its infinity (1e39 ns) as the worst slack, which
+# would pass every slack row; no real path has a slack as large as the period.
+proc report_figures {figures} {
   puts "violations = [dict get $figures violations]"
-  foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns} {
+  puts "unconstrained_endpoints = [dict get $figures unconstrained_endpoints]"
+
+  set errors {}
+  set unconstrained [dict get $figures unconstrained_endpoints]
+  if {$unconstrained != 0} {
+    lappend errors "$unconstrained unconstrained endpoints"
+  }
+  set period [dict get $figures clock_period_ns]
+  if {$period <= 0.0} {
+    lappend errors "clock period $period ns"
+  }
+  set slacks {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns}
+  foreach name $slacks {
+    set slack [dict get $figures $name]
+    if {$slack >= $period} {
+      lappend errors "$name [format %g $slack] is not below the clock period of $period ns"
+    }
+  }
+  if {[llength $errors] > 0} {
+    error "timing not constrained: [join $errors {; }]"
+  }
+
+  foreach name $slacks {
     puts "$name = [format %.3f [dict get $figures $name]]"
   }
   puts "cell area [format %.0f [dict get $figures cell_area_um2]] um2,\
@@ -91,11 +120,11 @@ proc run_flow {root work} {
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[catch {
   if {[lindex $argv 0] eq "--read" && [llength $argv] == 2} {
-    print_figures [flow_figures [lindex $argv 1]]
+    report_figures [flow_figures [lindex $argv 1]]
   } elseif {[llength $argv] == 0} {
     set work [file join $root build flow]
     run_flow $root $work
-    print_figures [flow_figures $work]
+    report_figures [flow_figures $work]
   } else {
     error "usage: tclsh flow/run.tcl ?--read FOLDER?"
   }

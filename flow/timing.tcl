@@ -10,6 +10,23 @@ foreach corner {slow fast} {
   puts $figures "hold_slack_${corner}_ns [sta::worst_slack -corner $corner -min]"
 }
 
+# the shortest clock period, left out when no clock is defined
+set periods {}
+foreach clock [all_clocks] {
+  lappend periods [get_property $clock period]
+}
+if {[llength $periods] > 0} {
+  puts $figures "clock_period_ns [tcl::mathfunc::min {*}$periods]"
+}
+
+# check_setup -unconstrained_endpoints prints the pins without returning
+# them; its command returns one list, the message and then each pin
+set unconstrained 0
+foreach check [sta::check_timing_cmd 0 0 0 0 1 0 0] {
+  incr unconstrained [expr {[llength $check] - 1}]
+}
+puts $figures "unconstrained_endpoints $unconstrained"
+
 puts $figures "electrical_violations [expr {[sta::max_slew_violation_count]
   + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]"
 puts $figures "antenna_violations [check_antennas]"
