@@ -29,15 +29,23 @@ module sequencer_tb #(
   // passes the 20 mV DC step at 8 x 20 mV = 160 mV, and a full injection
   // reads the same less the IF's filtering. The near-zero window is a
   // quarter of those 160 mV, which leaves a good part its largest offset and
-  // 25 mV more. The injection window allows 20% of IF filtering and 10% of
-  // level and gain error (0.72 to 1.1 of 160 mV), with the sign of two
-  // inverting stages; the transistor chain reads 140.2 mV at fast and
-  // 168.1 mV at slow (doc/testmode.md).
+  // 25 mV more.
+  //
+  // The injection window is set from the transistor chain's readings, which
+  // follow the rppd sheet resistance of the test reference: 154.2 mV at typ,
+  // 168.1 mV at slow and 140.2 mV at fast (test_inject, no mismatch), with
+  // sigma 1.56 mV over 8 mismatch samples at typ (1.0%). Each edge is the
+  // extreme corner less or plus 4 sigma, scaled to that corner, and 5% of
+  // the reading for blocks still being changed: 140.2 - 5.6 - 7.0 = 127.6
+  // and 168.1 + 6.7 + 8.4 = 183.2, rounded out to 125 and 185 mV. The
+  // window holds every reading that the test_inject rows accept (±15% of the
+  // expected 151.9 to 155.6 mV, 129.1 to 178.9 mV), and it still rejects a
+  // chain that reads at 12 dB (half) or with a lost harmonic response.
   localparam real CHAIN_GAIN = 2.0 / 3.14159265358979 * 8.0;
   localparam real OFFSET_LIMIT = 3.0e-3 * CHAIN_GAIN;
   localparam real NEAR_ZERO = 40.0e-3;
-  localparam real INJECTION_LOW = 0.72 * 160.0e-3;
-  localparam real INJECTION_HIGH = 1.1 * 160.0e-3;
+  localparam real INJECTION_LOW = 125.0e-3;
+  localparam real INJECTION_HIGH = 185.0e-3;
 
   function automatic real window_low(input int step);
     case (step)
@@ -55,25 +63,30 @@ module sequencer_tb #(
     endcase
   endfunction
 
-  // parts: two good ones, then the bad ones and the step that must fail each
-  localparam int PARTS = 6;
+  // parts: three good ones, then the bad ones and the step that must fail each
+  localparam int PARTS = 9;
   function automatic string part_name(input int part);
     case (part)
       0: return "good";
-      1: return "good_edge";
-      2: return "lo_i_stopped";
-      3: return "lo_q_dead";
-      4: return "tq_stuck";
-      default: return "offset_high";
+      1: return "good_low";
+      2: return "good_high";
+      3: return "lo_i_stopped";
+      4: return "lo_q_dead";
+      5: return "tq_stuck";
+      6: return "offset_high";
+      7: return "inject_low";
+      default: return "inject_high";
     endcase
   endfunction
 
   function automatic int must_fail(input int part);
     case (part)
-      2: return 1;
-      3: return 2;
-      4: return 4;
-      5: return 0;
+      3: return 1;
+      4: return 2;
+      5: return 4;
+      6: return 0;
+      7: return 3;
+      8: return 3;
       default: return -1;
     endcase
   endfunction
@@ -121,31 +134,50 @@ module sequencer_tb #(
     .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[0])
   );
 
-  // inside every window: offset just under its limit, weak and slow injection
-  noaquad_model #(.V_OUT0(-0.95 * 3.0e-3 * CHAIN_GAIN), .TAU(25.7e-6), .K_INJ(0.8), .K_INJ_Q(0.1)) part_good_edge (
+  // inside every window: offset just under its limit, slow, and an injection
+  // reading of 128 mV, 3 mV over the window's floor
+  noaquad_model #(.V_OUT0(-0.95 * 3.0e-3 * CHAIN_GAIN), .TAU(25.7e-6), .K_INJ(0.8), .K_INJ_Q(0.1)) part_good_low (
     .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
     .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[1])
   );
 
+  // inside every window: offset just under its limit the other way, and a
+  // reference 14% high that reads 182.4 mV, 2.6 mV under the ceiling
+  noaquad_model #(.V_OUT0(0.95 * 3.0e-3 * CHAIN_GAIN), .TAU(25.7e-6), .V_INJ(22.8e-3)) part_good_high (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[2])
+  );
+
   noaquad_model part_lo_i_stopped (
     .amp(amp), .phase(phase), .lo_i(1'b1), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
-    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[2])
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[3])
   );
 
   noaquad_model part_lo_q_dead (
     .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(1'b0), .iq(iq), .g1(1'b1), .g0(1'b1),
-    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[3])
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[4])
   );
 
   // the Q injection switch never closes, so the I one injects instead
   noaquad_model part_tq_stuck (
     .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
-    .tshort(tshort), .tinj(tinj), .tq(1'b0), .vout(vout[4])
+    .tshort(tshort), .tinj(tinj), .tq(1'b0), .vout(vout[5])
   );
 
   noaquad_model #(.V_OUT0(1.05 * 3.0e-3 * CHAIN_GAIN)) part_offset_high (
     .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
-    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[5])
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[6])
+  );
+
+  // injection readings just outside the window: 120 mV and 188 mV
+  noaquad_model #(.K_INJ(0.75)) part_inject_low (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[7])
+  );
+
+  noaquad_model #(.V_INJ(23.5e-3)) part_inject_high (
+    .amp(amp), .phase(phase), .lo_i(lo_i), .lo_q(lo_q), .iq(iq), .g1(1'b1), .g0(1'b1),
+    .tshort(tshort), .tinj(tinj), .tq(tq), .vout(vout[8])
   );
 
   int failures = 0;
