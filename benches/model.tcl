@@ -50,9 +50,13 @@ proc deck {title body {control ""}} {
 
 cd $dir
 file delete model_lowpass_dc.txt model_if.txt model_lowpass_ac.txt model_chain_0.txt model_chain_1.txt \
-    model_chain.txt model_parameters.txt model_cases.txt model_points.txt
+    model_chain.txt model_parameters.txt model_cases.txt model_points.txt model_chain_dc.txt \
+    model_dcstep.txt model_inject.txt model_testmode.txt
 write_file model_blocks.sp [deck "block parameters" model_blocks.spice]
-write_file model_chain_i.sp [deck "whole chain, I mode" model_chain.spice "set mode = 0\nset points = model_chain_0.txt"]
+# the three injections go to the I deck, which starts first, so that both
+# chain decks end together
+write_file model_chain_i.sp [deck "whole chain, I mode" model_chain.spice \
+    "set mode = 0\nset points = model_chain_0.txt\nset injections = ( 00 10 11 )\nset inject = model_inject.txt"]
 write_file model_chain_q.sp [deck "whole chain, Q mode" model_chain.spice "set mode = 1\nset points = model_chain_1.txt"]
 
 # at most two ngspice runs at a time, each on one thread
@@ -152,12 +156,39 @@ if {[catch {
         puts $channel [join $point " "]
     }
     close $channel
+
+    # test level from the DC step, and the chain's test-mode readings: the
+    # held DC step at every gain code, the injection cut by lo_i and by lo_q
+    # read in I, and cut by lo_q read in Q
+    set chain_dc [measure::read_table model_chain_dc.txt 1]
+    if {[llength $chain_dc] != 1} {
+        error "model_chain_dc.txt holds [llength $chain_dc] rows where one is expected"
+    }
+    set dcstep [measure::read_table model_dcstep.txt 4]
+    set v_inj [model::injection_level [lindex $chain_dc 0 0] $dcstep]
+    set testmode_chain {}
+    foreach row $dcstep {
+        lassign $row code tshort tinj vout
+        if {$tshort == 1 && $tinj == 1} {
+            lappend testmode_chain [list dc_step_code[expr {int($code)}] $vout]
+        }
+    }
+    set states {}
+    foreach row [measure::read_table model_inject.txt 3] {
+        lassign $row tq iq vout
+        set state inject_tq[expr {int($tq)}]_iq[expr {int($iq)}]
+        lappend states $state
+        lappend testmode_chain [list $state $vout]
+    }
+    if {$states ne {inject_tq0_iq0 inject_tq1_iq0 inject_tq1_iq1}} {
+        error "model_inject.txt holds the states {$states}"
+    }
 } message]} {
     fail $message
 }
 
 # the same points on the model
-set parameters [dict create G $lp_gain V_OUT0 $v_out0 TAU $tau \
+set parameters [dict create G $lp_gain V_OUT0 $v_out0 TAU $tau V_INJ $v_inj \
     K_INJ [dict get $injection k_inj] K_INJ_Q [dict get $injection k_inj_q]]
 foreach code {0 1 2 3} {
     dict set parameters GAIN$code [dict get $if_parameters $code g]
@@ -169,10 +200,20 @@ dict for {name value} $parameters {
 }
 close $channel
 
+# the chain's points, then the test-mode readings: the DC step with both LO
+# held low, the injection with both running
+set testmode_cases [dict create \
+    dc_step_code0 "0 0 0 0 1 1 0 0 0" dc_step_code1 "0 1 0 0 1 1 0 0 0" \
+    dc_step_code2 "0 2 0 0 1 1 0 0 0" dc_step_code3 "0 3 0 0 1 1 0 0 0" \
+    inject_tq0_iq0 "0 3 0 0 0 1 0 2 2" inject_tq1_iq0 "0 3 0 0 0 1 1 2 2" \
+    inject_tq1_iq1 "1 3 0 0 0 1 1 2 2"]
 set channel [open model_cases.txt w]
 foreach point $chain {
     lassign $point mode phase
     puts $channel "[expr {int($mode)}] 3 40e-3 $phase 0 0 0 2 2"
+}
+foreach reading $testmode_chain {
+    puts $channel [dict get $testmode_cases [lindex $reading 0]]
 }
 close $channel
 
@@ -185,11 +226,27 @@ if {[catch {
         [file join $root model noaquad_model.sv] [file join $root model noaquad_model_tb.sv] \
         >& model_iverilog.log
     exec vvp -n model_tb.vvp +cases=model_cases.txt +out=model_points.txt >& model_vvp.log
+    set rows [measure::read_table model_points.txt 10]
+    if {[llength $rows] != [llength $chain] + [llength $testmode_chain]} {
+        error "the model read [llength $rows] cases of [expr {[llength $chain] + [llength $testmode_chain]}]"
+    }
     set points {}
-    foreach row [measure::read_table model_points.txt 10] {
+    foreach row [lrange $rows 0 [llength $chain]-1] {
         lappend points [list [lindex $row 0] [lindex $row 3] [lindex $row 9]]
     }
     set result [model::agreement $chain $points]
+
+    set testmode_model {}
+    foreach row [lrange $rows [llength $chain] end] reading $testmode_chain {
+        lappend testmode_model [list [lindex $reading 0] [lindex $row 9]]
+    }
+    set testmode [model::testmode_agreement $testmode_chain $testmode_model [dict get $result full_scale]]
+    set channel [open model_testmode.txt w]
+    puts $channel "# reading chain_v model_v"
+    foreach reading $testmode_chain model_reading $testmode_model {
+        puts $channel "[lindex $reading 0] [format %.6e [lindex $reading 1]] [format %.6e [lindex $model_reading 1]]"
+    }
+    close $channel
 } message]} {
     fail "model run: $message"
 }
@@ -198,6 +255,7 @@ dict for {code values} $if_parameters {
     puts "gain$code = [format %.6g [dict get $values g]]"
     puts "theta${code}_deg = [format %.4g [dict get $values theta_deg]]"
 }
+puts "v_inj_mv = [format %.5g [expr {1e3 * $v_inj}]]"
 puts "k_inj = [format %.5g [dict get $injection k_inj]]"
 puts "k_inj_q = [format %.5g [dict get $injection k_inj_q]]"
 puts "lp_gain = [format %.6g $lp_gain]"
@@ -206,3 +264,10 @@ puts "tau_us = [format %.4g [expr {1e6 * $tau}]]"
 puts "fs_mv = [format %.5g [expr {1e3 * [dict get $result full_scale]}]]"
 puts "chain_theta_deg = [format %.4g [dict get $result theta_deg]]"
 puts "agreement_pct = [format %.4g [dict get $result agreement_pct]]"
+foreach reading $testmode_chain {
+    lassign $reading name vout
+    if {[string match inject_* $name]} {
+        puts "${name}_mv = [format %.5g [expr {1e3 * $vout}]]"
+    }
+}
+puts "testmode_agreement_pct = [format %.4g [dict get $testmode agreement_pct]]"

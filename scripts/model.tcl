@@ -169,3 +169,88 @@ proc model::agreement {chain model} {
     return [dict create agreement_pct [expr {100.0 * $worst / $full_scale}] full_scale $full_scale \
         theta_deg [dict get $fit theta_deg]]
 }
+
+# The test level as the DC input behind the source that moves the output as
+# the DC step does. rows {code tshort tinj vout} from operating points with
+# the LO static hold the output at rest (3 0 0) and the DC step at 18 dB
+# (3 1 1); chain_dc is the chain's DC gain from the source at 18 dB.
+proc model::injection_level {chain_dc rows} {
+    if {![string is double -strict $chain_dc] || $chain_dc != $chain_dc || $chain_dc == 0.0} {
+        error "model: the chain's DC gain is $chain_dc"
+    }
+    set outputs [dict create]
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "model: a DC step row is {code tshort tinj vout}, not {$row}"
+        }
+        lassign $row code tshort tinj vout
+        set key [list [expr {int($code)}] [expr {int($tshort)}] [expr {int($tinj)}]]
+        if {[dict exists $outputs $key]} {
+            error "model: the DC step rows hold {$key} twice"
+        }
+        dict set outputs $key $vout
+    }
+    foreach key {{3 0 0} {3 1 1}} {
+        if {![dict exists $outputs $key]} {
+            error "model: no DC step row {$key}"
+        }
+    }
+    set level [expr {([dict get $outputs {3 1 1}] - [dict get $outputs {3 0 0}]) / $chain_dc}]
+    if {$level <= 0.0} {
+        error "model: the DC step reads [format %.4g $level] V at the input, not a positive level"
+    }
+    return $level
+}
+
+# Worst |model - chain| in % of full scale over named test-mode readings.
+# chain and model are lists of {name vout} with the same names, each once.
+proc model::testmode_agreement {chain model full_scale} {
+    if {![string is double -strict $full_scale] || $full_scale <= 0.0} {
+        error "model: full scale $full_scale is not positive"
+    }
+    set expected [dict create]
+    foreach reading $chain {
+        if {[llength $reading] != 2} {
+            error "model: a test-mode reading is {name vout}, not {$reading}"
+        }
+        lassign $reading name vout
+        if {[dict exists $expected $name]} {
+            error "model: the chain reads $name twice"
+        }
+        if {![string is double -strict $vout] || $vout != $vout} {
+            error "model: the chain gives no number for $name"
+        }
+        dict set expected $name $vout
+    }
+    if {[dict size $expected] == 0} {
+        error "model: no test-mode reading of the chain"
+    }
+    set seen [dict create]
+    set worst 0.0
+    set worst_name ""
+    foreach reading $model {
+        if {[llength $reading] != 2} {
+            error "model: a test-mode reading is {name vout}, not {$reading}"
+        }
+        lassign $reading name vout
+        if {![dict exists $expected $name]} {
+            error "model: the model reads $name, which the chain lacks"
+        }
+        if {[dict exists $seen $name]} {
+            error "model: the model reads $name twice"
+        }
+        if {![string is double -strict $vout] || $vout != $vout} {
+            error "model: the model gives no number for $name"
+        }
+        dict set seen $name 1
+        set difference [expr {abs($vout - [dict get $expected $name])}]
+        if {$worst_name eq "" || $difference > $worst} {
+            set worst $difference
+            set worst_name $name
+        }
+    }
+    if {[dict size $seen] != [dict size $expected]} {
+        error "model: the model has [dict size $seen] of the chain's [dict size $expected] test-mode readings"
+    }
+    return [dict create agreement_pct [expr {100.0 * $worst / $full_scale}] worst $worst_name]
+}

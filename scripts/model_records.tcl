@@ -6,7 +6,8 @@ set corners {typ slow fast}
 set figures {
     gain0 GAIN0 1.0 gain1 GAIN1 1.0 gain2 GAIN2 1.0 gain3 GAIN3 1.0
     theta0_deg THETA0 1.0 theta1_deg THETA1 1.0 theta2_deg THETA2 1.0 theta3_deg THETA3 1.0
-    k_inj K_INJ 1.0 k_inj_q K_INJ_Q 1.0 lp_gain G 1.0 v_out0_mv V_OUT0 1e-3 tau_us TAU 1e-6
+    v_inj_mv V_INJ 1e-3 k_inj K_INJ 1.0 k_inj_q K_INJ_Q 1.0 lp_gain G 1.0 v_out0_mv V_OUT0 1e-3
+    tau_us TAU 1e-6
 }
 
 # test-mode readings at 18 dB: name iq tshort tinj tq lo_i lo_q

@@ -122,6 +122,38 @@ fails agreement_nan {model::agreement $chain [lreplace $chain 0 0 {0 0 nan}]} "*
 fails agreement_mode {model::agreement $chain [lreplace $chain 0 0 {2 0 0.2}]} "*which the chain lacks*"
 fails agreement_few {model::agreement [lrange $chain 0 5] [lrange $chain 0 5]} "*three phases*"
 
+# test level from the DC step: 158.6 mV over a chain gain of -7.93 is
+# 20 mV, and 20 mV at rest moves nothing
+set dcstep {{3 0 0 0.002} {3 1 1 -0.1566} {0 1 1 -0.0183}}
+check level {[near [model::injection_level -7.93 $dcstep] 0.02 1e-9]}
+check level_rest {[near [model::injection_level -7.93 {{3 1 1 -0.1566} {3 0 0 0.0}}] 0.019748 1e-6]}
+fails level_sign {model::injection_level 7.93 $dcstep} "*not a positive level"
+fails level_no_gain {model::injection_level 0.0 $dcstep} "*DC gain is 0.0"
+fails level_nan_gain {model::injection_level nan $dcstep} "*DC gain is nan"
+fails level_no_step {model::injection_level -7.93 {{3 0 0 0.0} {2 1 1 -0.08}}} "*no DC step row {3 1 1}"
+fails level_no_rest {model::injection_level -7.93 {{3 1 1 -0.1566}}} "*no DC step row {3 0 0}"
+fails level_twice {model::injection_level -7.93 [concat $dcstep {{3 0 0 0.0}}]} "*twice"
+fails level_garbled {model::injection_level -7.93 {{3 0 0} {3 1 1 -0.1566}}} "*not {3 0 0}"
+
+# test-mode agreement: the worst of unequal differences in either order
+set chain {{dc_step_code0 -0.0198} {inject_tq0_iq0 0.1542} {inject_tq1_iq0 0.0044}}
+set model {{dc_step_code0 -0.0198} {inject_tq0_iq0 0.1582} {inject_tq1_iq0 0.0064}}
+set result [model::testmode_agreement $chain $model 0.2]
+check testmode_exact {[near [dict get [model::testmode_agreement $chain $chain 0.2] agreement_pct] 0.0 1e-9]}
+check testmode_first {[near [dict get $result agreement_pct] 2.0 1e-9] && [dict get $result worst] eq "inject_tq0_iq0"}
+set model {{dc_step_code0 -0.0198} {inject_tq0_iq0 0.1562} {inject_tq1_iq0 0.0004}}
+set result [model::testmode_agreement $chain $model 0.2]
+check testmode_last {[near [dict get $result agreement_pct] 2.0 1e-9] && [dict get $result worst] eq "inject_tq1_iq0"}
+check testmode_sign {[near [dict get [model::testmode_agreement $chain \
+    {{dc_step_code0 0.0198} {inject_tq0_iq0 0.1542} {inject_tq1_iq0 0.0044}} 0.2] agreement_pct] 19.8 1e-9]}
+fails testmode_missing {model::testmode_agreement $chain [lrange $chain 0 1] 0.2} "*2 of the chain's 3*"
+fails testmode_extra {model::testmode_agreement $chain [concat $chain {{dc_step_code1 0.0}}] 0.2} "*which the chain lacks"
+fails testmode_twice {model::testmode_agreement $chain [concat $chain [lrange $chain 0 0]] 0.2} "*twice"
+fails testmode_nan {model::testmode_agreement $chain [lreplace $chain 0 0 {dc_step_code0 nan}] 0.2} "*no number*"
+fails testmode_garbled {model::testmode_agreement $chain [lreplace $chain 0 0 {dc_step_code0}] 0.2} "*not {dc_step_code0}"
+fails testmode_empty {model::testmode_agreement {} {} 0.2} "*no test-mode reading*"
+fails testmode_full_scale {model::testmode_agreement $chain $chain 0.0} "*full scale 0.0*"
+
 # the model in Icarus against its equations
 set build [file join [pwd] build model_test]
 file mkdir $build
@@ -139,7 +171,7 @@ set out [file join $build points.txt]
 exec vvp -n $vvp +cases=[file join $cases model_cases.txt] +out=$out
 set rows [measure::read_table $out 10]
 set readings [measure::column $rows 9]
-check model_cases {[llength $readings] == 16}
+check model_cases {[llength $readings] == 22}
 
 proc signal {mode gain theta phase} {
     global G V_OUT0
@@ -155,13 +187,37 @@ set expected [list \
     $V_OUT0 $V_OUT0 [expr {$V_OUT0 + $step}] [expr {$V_OUT0 - $step}] \
     [expr {$V_OUT0 + $step * $K_INJ}] [expr {$V_OUT0 + $step * $K_INJ_Q}] \
     [expr {$V_OUT0 - $step * $K_INJ_Q}] [expr {$V_OUT0 + $step * $K_INJ}] \
-    [expr {$V_OUT0 + $step}]]
+    [expr {$V_OUT0 + $step}] \
+    [signal 0 $GAIN1 $THETA1 0] [signal 1 $GAIN1 $THETA1 0] \
+    [signal 0 $GAIN2 $THETA2 0] [signal 1 $GAIN2 $THETA2 0] \
+    [expr {$V_OUT0 + $G * $GAIN1 * $V_INJ}] [expr {$V_OUT0 - $G * $GAIN2 * $V_INJ}]]
 set names {i_0 i_90 q_90 q_0 code_0 held_low held_high offset step_live step_held_high
-    step_q_held_low inject_i inject_i_read_q inject_q_read_i inject_q inject_i_held}
+    step_q_held_low inject_i inject_i_read_q inject_q_read_i inject_q inject_i_held
+    code_1_i code_1_q code_2_i code_2_q step_held_code_1 step_held_code_2}
 foreach name $names value $readings want $expected {
     check model_$name {[near $value $want 1e-6]}
 }
 check model_full_scale {[lindex $readings 0] > 0.19}
+
+# codes 01 and 10 with GAIN1, GAIN2 and THETA1, THETA2 traded in a copy of
+# the model: every case at those codes moves
+set swapped_folder [file join $build swapped]
+file delete -force $swapped_folder
+file mkdir $swapped_folder
+file copy [file join $root model noaquad_model.sv] $swapped_folder
+exec patch -s -d $swapped_folder < [file join $cases model_gain_swapped.patch]
+set swapped_vvp [file join $swapped_folder model_tb.vvp]
+exec iverilog -g2012 -o $swapped_vvp {*}$flags [file join $swapped_folder noaquad_model.sv] \
+    [file join $root model noaquad_model_tb.sv] 2>@1
+exec vvp -n $swapped_vvp +cases=[file join $cases model_cases.txt] +out=$out
+set swapped_readings [measure::column [measure::read_table $out 10] 9]
+set moved {}
+foreach name $names value $swapped_readings want $expected {
+    if {![near $value $want 1e-6]} {
+        lappend moved $name
+    }
+}
+check model_swap_caught {$moved eq {code_1_i code_1_q code_2_i code_2_q step_held_code_1 step_held_code_2}}
 
 foreach bad {model_cases_short.txt model_cases_garbled.txt model_cases_code.txt no_such_file.txt} {
     fails model_[file rootname $bad] {exec vvp -n $vvp +cases=[file join $cases $bad] +out=$out} "*"
