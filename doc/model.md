@@ -41,7 +41,7 @@ are negative, and the output is positive at φ = θ in I mode.
 | TAU | 15.9e-6 | lowpass time constant (s) | tau_us |
 | GAIN0 to GAIN3 | −1, −2, −4, −8 | IF gain at 1 MHz for codes 00 to 11, from the source | gain0 to gain3 |
 | THETA0 to THETA3 | 0 | IF phase lag at 1 MHz for codes 00 to 11 (deg) | theta0_deg to theta3_deg |
-| V_INJ | 20e-3 | test-mode step and injection amplitude, differential (V) | |
+| V_INJ | 20e-3 | test-mode step and injection amplitude, differential, as a source behind 1 kΩ per side (V) | v_inj_mv |
 | K_INJ | 1.0 | square-wave injection read by the same LO, against an ideal amplifier of gain g | k_inj |
 | K_INJ_Q | 0.0 | the same read by the LO a quarter period ahead of the injection | k_inj_q |
 | HOLD | 2e-6 | an LO with no edge for this long counts as held (s) | |
@@ -89,7 +89,13 @@ settled reading to `+out=FILE`. A case line is
 
 where code is 0 to 3, amp is in volts, phase in degrees, and lo_i and lo_q
 are 2 for a running LO or 0 or 1 for one held at that level. Each case
-settles for SETTLE time constants (30 by default). The model's parameters are
+settles for SETTLE time constants (30 by default).
+
+tests/model_test.tcl runs the cases of tests/cases/model_cases.txt against
+the model's equations with a gain and a phase of its own for every code.
+Cases at codes 01 and 10 in both modes and with the DC step held fail on a
+copy of the model with GAIN1, GAIN2 and THETA1, THETA2 traded
+(tests/cases/model_gain_swapped.patch, a deliberate test bug). The model's parameters are
 the testbench's and are set with `-Pnoaquad_model_tb.NAME=VALUE`, for example
 
     iverilog -g2012 -o tb.vvp -Pnoaquad_model_tb.GAIN3=-7.99 \
@@ -111,6 +117,13 @@ runs the model in Icarus.
 | g, θ for each code | model_blocks | .ac from the source to ifp − ifn at 1 MHz with the LO static and the mixer and lowpass as the load; g = −\|H\|, θ = −arg(−H) |
 | K_INJ, K_INJ_Q | model_blocks | the same .ac at the odd harmonics 1 to 99 MHz at 18 dB, summed as above |
 | τ | model_blocks | .ac of (outp − outn)/(mxp − mxn) from 100 Hz to 1 MHz with the LO static; τ = 1/(2π f₋₃dB) |
+| V_INJ | model_blocks | two operating points at 18 dB with the LO static (lo_i and lo_q low), at rest and with tshort and tinj high: V_INJ = (v_step − v_rest) / A_dc, where A_dc is the chain's DC gain from the source (benches/lowpass_dc.spice) |
+
+V_INJ is thus the DC input behind the 1 kΩ source that moves the output as
+much as the test cell's DC step does. It carries the corner's rppd sheet
+resistance and mirror error of the cell's 10 uA reference, which the fixed
+20 mV did not (the model read 155.6 mV against the transistors' 168.1 mV at
+slow).
 
 The chain decks (model_chain_i, model_chain_q) run the whole chain on
 transistors at 40 mV and 18 dB at the twelve phases 0° to 330° in I mode and
@@ -120,12 +133,27 @@ times G, plus v_out0, from the same deck's operating points. The record
 below shows that one LO cycle after 1 us is settled to within 0.05% of full
 scale.
 
-The model then runs the same 24 cases with the parameters just measured.
+The I deck then runs three test-mode states, each a 2 us transient read in
+the same way with the IF source at rest and tinj high: the injection cut by
+lo_i and read in I mode (tq = 0, iq = 0), cut by lo_q and read in I mode
+(tq = 1, iq = 0) and cut by lo_q and read in Q mode (tq = 1, iq = 1). The
+block deck adds the DC step with both LO held low at each of the four gain
+codes, from operating points.
+
+The model then runs the same 24 cases with the parameters just measured,
+and the seven test-mode readings.
 Full scale is the amplitude of the joint I/Q cosine fit of the chain's points
 (scripts/measure.tcl, as in the detect bench), and model.agreement_pct is the
 worst |model − chain| in % of it, against 2% FS in the locked row `model`.
-The bench also prints fs_mv and chain_theta_deg, the fit's phase. It leaves
-model_chain.txt (the chain's 24 points), model_parameters.txt and the decks'
+model.testmode_agreement_pct is the worst |model − chain| over the seven
+test-mode readings in % of the same full scale, against 2% FS in the row
+`model_testmode` of signoff/noaquad.toml. The held DC step at codes 00, 01
+and 10 checks each gain code in the model against the transistors, which the
+phase comparison at 18 dB does not. The bench also prints fs_mv and
+chain_theta_deg, the fit's phase, v_inj_mv and the chain's three injection
+readings (inject_tq0_iq0_mv, inject_tq1_iq0_mv, inject_tq1_iq1_mv). It leaves
+model_chain.txt (the chain's 24 points), model_testmode.txt (the test-mode
+readings of the chain and the model), model_parameters.txt and the decks'
 logs in the run folder. It exits non-zero if ngspice ends with an error or
 logs one, if a table is missing, short or unparsed, or if Icarus fails.
 
@@ -135,26 +163,43 @@ Run it at one corner with
 
 ## Figures
 
-From `make model-run` (`signoff sim signoff/noaquad.toml model --corner
-typ,slow,fast -j 1 --out build/model-run`), log in doc/runs/model.log, on
-ota_lp and the mixer extracted and the other cells from their schematics:
+From `signoff sim signoff/noaquad.toml model --corner CORNER` at each corner
+on this branch (runs of 20 December 2026, folders build/runs/model-CORNER),
+on ota_lp and the mixer extracted and the other cells from their schematics,
+without mismatch:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | gain0, gain1 | −0.9892, −1.9868 | −1.0017, −2.0084 | −0.9705, −1.9551 |
 | gain2, gain3 | −3.9830, −7.9893 | −4.0222, −8.0655 | −3.9258, −7.8787 |
 | theta0_deg to theta3_deg | 3.07, 2.94, 2.94, 2.66 | 2.81, 2.78, 2.89, 2.72 | 3.22, 2.99, 2.90, 2.53 |
+| v_inj_mv | 19.99 | 21.56 | 18.46 |
 | k_inj, k_inj_q | 0.9696, −0.0295 | 0.9689, −0.0302 | 0.9710, −0.0281 |
 | lp_gain | −0.9945 | −0.9956 | −0.9928 |
-| v_out0_mv | 0.00032 | 0.00044 | 0.00018 |
+| v_out0_mv | 0.00033 | 0.00044 | 0.00018 |
 | tau_us | 16.00 | 25.58 | 9.46 |
-| fs_mv | 201.89 | 204.02 | 198.61 |
+| fs_mv | 201.90 | 204.01 | 198.62 |
 | chain_theta_deg | 2.39 | 2.24 | 2.38 |
-| agreement_pct (limit 2) | 0.526 | 0.853 | 0.409 |
+| agreement_pct (limit 2) | 0.520 | 0.854 | 0.398 |
+| inject_tq0_iq0_mv, inject_tq1_iq1_mv | 154.16, 154.19 | 168.06, 168.12 | 140.16, 140.17 |
+| inject_tq1_iq0_mv | 4.38 | 4.74 | 3.90 |
+| testmode_agreement_pct (limit 2) | 0.150 | 0.238 | 0.148 |
 
-v_out0 is the systematic intercept of a run without mismatch. Each corner
-took 210 to 236 s of wall time and about 6.3 min of CPU time on a machine
-with a load of 8 to 12 on its 8 cores. `make model-window` (doc/runs/model-window.log)
+The injection readings agree with the test_inject bench (154.2, 168.1 and
+140.2 mV, doc/testmode.md) to 0.05 mV, although they average the second LO
+cycle and test_inject the third and fourth. With V_INJ fixed at 20 mV the
+model read 155.6 mV at slow and 151.9 mV at fast, 6.1% and 5.9% of full
+scale from the transistors. The largest test-mode difference is the
+quadrature reading at slow (5.22 mV in the model against 4.74 mV), because
+K_INJ_Q leaves out the LO path's delay, as the phase comparison below does.
+
+v_out0 is the systematic intercept of a run without mismatch. A corner took
+225 to 286 s of wall time and 7.3 to 9.2 min of CPU time on a machine with a
+load of 8 to 12 on its 8 cores. The test-mode part adds about 60 s of CPU a
+corner: the five operating points (15 to 25 s) and three 2 us transients of
+14 to 18 s each. The transients run in the I deck, which starts first, so
+that both chain decks end within 3 s of each other and the wall time moves
+by less than the load does. `make model-window` (doc/runs/model-window.log)
 runs the chain for 4 us at 0° and 90° in I mode, and the average over 1 to
 2 us differs from those over 2 to 3, 3 to 4 and 2 to 4 us by at most 0.034%,
 0.042% and 0.037% of full scale at typ, slow and fast.
@@ -189,3 +234,6 @@ bench at typ on a patched copy in doc/runs/model-fault.log:
 | agreement_pct | 0.526 | 0.526 |
 
 The chain and the model both run at 18 dB, so the agreement does not move.
+This record predates the test-mode comparison, which was not run with the
+fault. Since the model takes its gains from the same chain, its held DC steps
+at codes 01 and 10 are expected to agree with the chain's as well.
