@@ -2,6 +2,10 @@ source [file join [file dirname [info script]] harness.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set work [file join $root build tests symbol]
+# the kit where the Makefile looks for it
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
 set xschemrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
 
 proc read_text {path} {
