@@ -165,7 +165,7 @@ model-fault:
 LOGIC := build/logic
 SEQUENCER_RTL := rtl/noaquad_sequencer.sv
 MODEL_RTL := model/noaquad_model.sv
-COSIM_FIRST := 0 1 2
+COSIM_FIRST := 0 1 2 4
 IVERILOG := iverilog -g2012 -Wall
 
 sequencer: $(LOGIC)/sequencer_tb.vvp $(LOGIC)/sequencer_reset_tb.vvp \

@@ -63,8 +63,9 @@ set xtrtol=7
 option reltol=2e-3 abstol=1e-9 chgtol=1e-12 vntol=1e-5
 
 * With gear and these tolerances the DC step in I mode stopped on its time
-* step at an LO edge at typ and slow (doc/notes/cosim-time-step.md); that
-* deck integrates by the trapezoidal rule, which ran at every corner.
+* step at an LO edge at typ and slow, and the Q injection at slow
+* (doc/notes/cosim-time-step.md, doc/notes/cosim-inject-time-step.md); those
+* decks integrate by the trapezoidal rule.
 if trapezoidal = 1
   option method=trap
 end

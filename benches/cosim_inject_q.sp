@@ -1,0 +1,16 @@
+noaquad cosim_inject_q: the sequencer, started at the Q injection, drives the chain to its sample
+.include $ROOT/spice/ifamp.spice
+.include $ROOT/spice/lpf.spice
+.include $ROOT/spice/noaquad.spice
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer_first4.vvp"]
+.param first_tshort=0 first_tinj=1 first_tq=1 first_iq=1
+
+* the injection window of benches/sequencer_tb.sv
+.param window_low_mv=125 window_high_mv=185
+* gear stopped on an lo_q edge at slow, and the trapezoidal rule on node iref
+* at typ until it had some capacitance (doc/notes/cosim-inject-time-step.md)
+.param trapezoidal=1
+.param iref_cap=1p
+ciref iref 0 {iref_cap}
+.include $ROOT/benches/sequencer_cosim.spice
+.end
