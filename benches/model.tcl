@@ -173,6 +173,9 @@ if {[catch {
             lappend testmode_chain [list dc_step_code[expr {int($code)}] $vout]
         }
     }
+    if {[measure::column $testmode_chain 0] ne {dc_step_code0 dc_step_code1 dc_step_code2 dc_step_code3}} {
+        error "model_dcstep.txt holds the DC steps {[measure::column $testmode_chain 0]}"
+    }
     set states {}
     foreach row [measure::read_table model_inject.txt 3] {
         lassign $row tq iq vout
