@@ -194,11 +194,11 @@ quadrature reading at slow (5.22 mV in the model against 4.74 mV), because
 K_INJ_Q leaves out the LO path's delay, as the phase comparison below does.
 
 v_out0 is the systematic intercept of a run without mismatch. A corner took
-225 to 286 s of wall time and 7.3 to 9.2 min of CPU time on a machine with a
+215 to 286 s of wall time and 6.9 to 9.2 min of CPU time on a machine with a
 load of 8 to 12 on its 8 cores. The test-mode part adds about 60 s of CPU a
 corner: the five operating points (15 to 25 s) and three 2 us transients of
-14 to 18 s each. The transients run in the I deck, which starts first, so
-that both chain decks end within 3 s of each other and the wall time moves
+12 to 18 s each. The transients run in the I deck, which starts first, so
+that both chain decks end within 5 s of each other and the wall time moves
 by less than the load does. `make model-window` (doc/runs/model-window.log)
 runs the chain for 4 us at 0° and 90° in I mode, and the average over 1 to
 2 us differs from those over 2 to 3, 3 to 4 and 2 to 4 us by at most 0.034%,
