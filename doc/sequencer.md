@@ -117,6 +117,13 @@ four co-simulations had been made when this was written. The planted fault
 tests/faults/sequencer_iq_held.patch gives the last step the pins of the step
 before, and the sequencer bench must fail.
 
+With tests/cases/cosim_tinj_open.patch applied to a copy (a deliberate test
+bug: the tinj pin is driven by the sequencer, but the chain's tinj input is
+held low, as an open bond with a pull-down would leave it), cosim_inject_q
+read 0.0003 mV at typ with every pin right, one miss, and its row failed
+(`signoff sim signoff/noaquad.toml cosim_inject_q --corner typ` on the copy,
+242 s). The other three decks would pass on such a part.
+
 cosim_inject_q reads 0.2 to 0.8 mV under the test_inject bench (154.2, 168.1
 and 140.2 mV), which averages the mixer output at the project's own
 tolerances. It took 275, 282 and 343 s of wall time at typ, slow and fast,
