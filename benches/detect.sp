@@ -24,9 +24,9 @@ foreach mode 0 1
     alterparam iqsel=$mode
     alterparam phi=$phase
     reset
-    tran 10n 4u 0 $&max_step
+    tran 10n 2u 0 $&max_step
     let vmix = v(xdut.mxp) - v(xdut.mxn)
-    meas tran mix_avg avg vmix from=2u to=4u
+    meas tran mix_avg avg vmix from=1u to=2u
     let vout = $gain_lp * mix_avg + $out_zero
     echo "$mode $phase $&vout" >> detect_points.txt
   end

@@ -14,9 +14,12 @@ noaquad detect_typ: settled pins against the mixer average times the lowpass DC 
 
 * lowpass started at the output that a short run predicts, with the summing
 * nodes at the common mode so each capacitor holds that charge; the start
-* error then decays for six time constants before the pins are read
-.param start_p=0.35 start_n=0.35 start_cm=0.35
+* error then decays for four time constants before the pins are read
+.param start_p=0.35 start_n=0.35 start_cm=0.35 start_ap=0.3 start_an=0.3
+.param start_midp=0.35 start_midn=0.35
 .ic v(outp)={start_p} v(outn)={start_n} v(xdut.xlp.sump)={start_cm} v(xdut.xlp.sumn)={start_cm}
+.ic v(xdut.xlp.xota.ap)={start_ap} v(xdut.xlp.xota.an)={start_an}
+.ic v(xdut.xlp.xnet.midp)={start_midp} v(xdut.xlp.xnet.midn)={start_midn}
 
 .control
 set num_threads=1
@@ -24,28 +27,41 @@ set num_threads=1
 let common = (v(outp) + v(outn)) / 2
 set common = "$&common"
 alterparam start_cm = $common
+alterparam start_ap = $first_cm
+alterparam start_an = $first_cm
+alterparam start_midp = $middle_cm
+alterparam start_midn = $middle_cm
 alterparam amp=40m
 
 * predicted output from a short run
 reset
-tran 10n 4u 0 $&max_step
+tran 10n 2u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
-meas tran mix_short avg vmix from=2u to=4u
+meas tran mix_short avg vmix from=1u to=2u
 let start = $gain_lp * mix_short + $out_zero
 let start_p = $common + start / 2
 let start_n = $common - start / 2
+let first = $first_zero + $first_per_out * start
+let start_ap = $first_cm + first / 2
+let start_an = $first_cm - first / 2
 alterparam start_p = $&start_p
 alterparam start_n = $&start_n
+alterparam start_ap = $&start_ap
+alterparam start_an = $&start_an
+let start_midp = $middle_cm + mix_short / 4
+let start_midn = $middle_cm - mix_short / 4
+alterparam start_midp = $&start_midp
+alterparam start_midn = $&start_midn
 set start = "$&start"
 
 * pins and mixer averaged over the last four LO cycles
 reset
-tran 10n 100u 0 $&max_step
+tran 10n 70u 0 $&max_step
 let vout = v(outp) - v(outn)
 let vmix = v(xdut.mxp) - v(xdut.mxn)
 meas tran out_start avg vout from=1u to=3u
-meas tran out_pins avg vout from=96u to=100u
-meas tran mix_avg avg vmix from=96u to=100u
+meas tran out_pins avg vout from=66u to=70u
+meas tran mix_avg avg vmix from=66u to=70u
 let expected = $gain_lp * mix_avg + $out_zero
 let full_scale = 2 / pi * abs($chain_dc) * 40m
 let start_error_pct = 100 * (out_start - $start) / full_scale

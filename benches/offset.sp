@@ -18,15 +18,15 @@ set num_threads=1
 * mixer average over whole LO cycles, at rest and at full scale
 alterparam amp=0
 reset
-tran 10n 4u 0 $&max_step
+tran 10n 2u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
-meas tran mix_rest avg vmix from=2u to=4u
+meas tran mix_rest avg vmix from=1u to=2u
 set mix_rest = "$&mix_rest"
 alterparam amp=40m
 reset
-tran 10n 4u 0 $&max_step
+tran 10n 2u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
-meas tran mix_signal avg vmix from=2u to=4u
+meas tran mix_signal avg vmix from=1u to=2u
 
 let k_chain = $gain_lp * (mix_signal - $mix_rest) / 40m
 let out_rest = $gain_lp * $mix_rest + $out_zero
@@ -40,9 +40,9 @@ set offset_mv = "$&offset_mv"
 alterparam amp=0
 alterparam tsh=1
 reset
-tran 10n 4u 0 $&max_step
+tran 10n 2u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
-meas tran mix_short avg vmix from=2u to=4u
+meas tran mix_short avg vmix from=1u to=2u
 let short_mv = 1000 * ($gain_lp * mix_short + $out_zero) / $k_chain
 let short_error_mv = short_mv - $offset_mv
 print short_mv short_error_mv

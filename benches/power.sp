@@ -9,9 +9,9 @@ noaquad power: supply power at full scale, 18 dB, I mode
 
 .control
 set num_threads=1
-tran 10n 4u 0 20n
+tran 10n 2u 0 20n
 let supply_power = -v(vdd) * i(vdd)
-meas tran power_w avg supply_power from=2u to=4u
+meas tran power_w avg supply_power from=1u to=2u
 let power_mw = 1000 * power_w
 print power_mw
 .endc

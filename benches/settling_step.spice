@@ -11,8 +11,11 @@
 * lowpass started near its 20 mV average, with the summing nodes at the
 * common mode so each capacitor holds the right charge; 5 us before the
 * step is then enough, and the start error decays with the rest
-.param start_p=0.35 start_n=0.35 start_cm=0.35
+.param start_p=0.35 start_n=0.35 start_cm=0.35 start_ap=0.3 start_an=0.3
+.param start_midp=0.35 start_midn=0.35
 .ic v(outp)={start_p} v(outn)={start_n} v(xdut.xlp.sump)={start_cm} v(xdut.xlp.sumn)={start_cm}
+.ic v(xdut.xlp.xota.ap)={start_ap} v(xdut.xlp.xota.an)={start_an}
+.ic v(xdut.xlp.xnet.midp)={start_midp} v(xdut.xlp.xnet.midn)={start_midn}
 
 .control
 set num_threads=1
@@ -27,8 +30,18 @@ alterparam start_cm = $common
 let start = -2 / pi * $chain_dc * 20m * cos($phase * pi / 180)
 let start_p = $common + start / 2
 let start_n = $common - start / 2
+let first = $first_zero + $first_per_out * start
+let start_ap = $first_cm + first / 2
+let start_an = $first_cm - first / 2
+let middle = (start - $out_zero) / $gain_lp / 4
+let start_midp = $middle_cm + middle
+let start_midn = $middle_cm - middle
 alterparam start_p = $&start_p
 alterparam start_n = $&start_n
+alterparam start_ap = $&start_ap
+alterparam start_an = $&start_an
+alterparam start_midp = $&start_midp
+alterparam start_midn = $&start_midn
 alterparam phi=$phase
 reset
 tran 10n 156u 0 $&max_step

@@ -26,9 +26,9 @@ foreach mode 0 1
     alterparam tsh=1
     alterparam tin=$injection
     reset
-    tran 10n 4u 0 $&max_step
+    tran 10n 2u 0 $&max_step
     let vmix = v(xdut.mxp) - v(xdut.mxn)
-    meas tran mix_avg avg vmix from=2u to=4u
+    meas tran mix_avg avg vmix from=1u to=2u
     let reading_mv = 1000 * ($gain_lp * mix_avg + $out_zero)
     set reading_{$injection} = "$&reading_mv"
     destroy all

@@ -33,9 +33,9 @@ foreach state 00 11 10
   alterparam tqs = $tq_value
   alterparam iqsel = $iq_value
   reset
-  tran 10n 4u 0 $&max_step
+  tran 10n 2u 0 $&max_step
   let vmix = v(xdut.mxp) - v(xdut.mxn)
-  meas tran mix_avg avg vmix from=2u to=4u
+  meas tran mix_avg avg vmix from=1u to=2u
   let vout = $gain_lp * mix_avg + $out_zero
   echo "$tq_value $iq_value $&vout" >> inject_readings.txt
   destroy all

@@ -1,0 +1,47 @@
+# Where a chain transient spends its time
+
+The whole chain holds 408 MOS (PSP 103 through OSDI), 49 poly resistors
+(R3 CMC through OSDI), 19 MIM capacitors and the extracted wiring
+capacitance, 1735 equations in all. The figures below are ngspice's own
+`rusage` counters of the run decks that `signoff sim` wrote at typ, run by
+hand with one thread on the 8-core machine while other simulations shared
+it, so the seconds are loaded ones and the counts are the figures to
+compare.
+
+## Settling run
+
+The first 30 us of the settling deck (10 ns largest step, reltol 1e-4, gear)
+took 209 s, of which 197 s was the transient.
+
+| quantity | value |
+|---|---|
+| accepted time points | 8633 (288 per us; the largest step alone gives 100) |
+| rejected time points | 2077 |
+| Newton iterations | 38153 (4.4 per accepted point) |
+| matrix load (device evaluation) | 176 s, 89 % |
+| factor, solve, truncation | 9.9, 2.6, 4.1 s |
+
+Device evaluation dominates, so the cost of a run is the count of
+iterations times the count of devices. The time points crowd at the edges
+of the selected LO: within 10 ns of each lo_i edge the solver takes about 85
+points, 48 of them under 20 ps, while lodrv's gates switch at up to
+25 V/ns. An edge of the unselected lo_q costs 14 points.
+
+| change, same 30 us | iterations | accepted points | device evaluation per iteration |
+|---|---|---|---|
+| as built | 38153 | 8633 | 4.6 ms |
+| reltol 1e-3 | 24644 | 5458 | (loaded, not comparable) |
+| ota_lp from its schematic (20 MOS) in place of its extraction (182 MOS, 21 of them dummies) | 38193 | 8624 | 3.3 ms |
+
+The extraction splits every finger into a device of its own, so the drawn
+ota_lp costs about 28 % of device evaluation in every chain run. The static
+cells gain_decoder (78 MOS) and testmode (54 MOS) are evaluated at every
+iteration as well.
+
+## Offset sample
+
+One mismatch sample of the offset deck, with its three transients cut to
+2 us, took 37 s: two operating points for the lowpass's DC transfer (2.8 s),
+three transients of about 9 s each (406 accepted and 103 rejected points,
+about 1750 iterations each), and 6.7 s re-reading the netlist at each of
+the five `reset` commands.
