@@ -1,16 +1,6 @@
 # usage: tclsh scripts/timestep.tcl CONFIG LIMITS BENCH...
 source [file join [file dirname [info script]] measure.tcl]
 
-# the runs write to the same log, so keep the order of the lines
-fconfigure stdout -buffering line
-
-lassign $argv config limits
-set benches [lrange $argv 2 end]
-if {$config eq "" || $limits eq "" || [llength $benches] == 0} {
-    puts stderr "timestep: usage: tclsh scripts/timestep.tcl CONFIG LIMITS BENCH..."
-    exit 2
-}
-
 proc read_text {path} {
     if {![file exists $path]} {
         error "timestep: no file $path"
@@ -39,13 +29,41 @@ proc read_rows {path} {
     return $rows
 }
 
+# the text of a deck with the files that it includes from $ROOT, read from
+# the project's root
+proc deck_text {deck} {
+    set text [read_text $deck]
+    foreach {line name} [regexp -all -inline -line {^\.include \$ROOT/(\S+)\s*$} $text] {
+        append text \n [read_text $name]
+    }
+    return $text
+}
+
+# the value of one '.param NAME=VALUE' line of a deck and its includes, or
+# "" where the deck has none
+proc deck_param {deck name} {
+    set found [regexp -all -inline -line "^\\.param $name=(\\S+)\\s*\$" [deck_text $deck]]
+    if {[llength $found] > 2} {
+        error "timestep: $deck has more than one line '.param $name=VALUE'"
+    }
+    return [lindex $found 1]
+}
+
 # the largest transient step a deck is built with
 proc built_step {deck} {
-    set steps [regexp -all -inline -line {^\.param max_step=(\S+)\s*$} [read_text $deck]]
-    if {[llength $steps] != 2} {
+    set step [deck_param $deck max_step]
+    if {$step eq ""} {
         error "timestep: $deck needs exactly one line '.param max_step=VALUE'"
     }
-    return [lindex $steps 1]
+    return $step
+}
+
+# reltol of the configuration's [spice] options
+proc config_reltol {config} {
+    if {![regexp -line {^\s*options\s*=\s*"[^"]*\mreltol=(\S+?)[\s"]} [read_text $config] -> reltol]} {
+        error "timestep: $config sets no reltol in its options"
+    }
+    return $reltol
 }
 
 # fields of one line of values.csv, where a quoted field may hold commas
@@ -112,7 +130,23 @@ proc run_bench {config bench row out arguments} {
     return [list $values $seconds]
 }
 
+# the procedures above are sourced by the tests too
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+# the runs write to the same log, so keep the order of the lines
+fconfigure stdout -buffering line
+
+lassign $argv config limits
+set benches [lrange $argv 2 end]
+if {$config eq "" || $limits eq "" || [llength $benches] == 0} {
+    puts stderr "timestep: usage: tclsh scripts/timestep.tcl CONFIG LIMITS BENCH..."
+    exit 2
+}
+
 set rows [read_rows $limits]
+set tight [config_reltol $config]
 set report {}
 set status 0
 foreach bench $benches {
@@ -127,29 +161,40 @@ foreach bench $benches {
     }
     set row [lindex $found 0]
     set name [dict get $row name]
-    set step [measure::spice_number [built_step benches/$bench.sp]]
+    set deck benches/$bench.sp
+    set step [measure::spice_number [built_step $deck]]
     set half [expr {$step / 2.0}]
 
-    lassign [run_bench $config $bench $name build/timestep/$bench {}] values seconds
-    lassign [run_bench $config $bench $name build/timestep/${bench}_half [list --at max_step=$half]] halves seconds_half
-    if {[llength $values] != [llength $halves]} {
-        error "timestep: $bench gave [llength $values] values with its step as built and [llength $halves] halved"
+    # the figure as built against the step halved, and against the
+    # configuration's tolerance where the deck loosens its own
+    set checks [list half [list --at max_step=$half] [format "%.3g" [expr {$step * 1e9}]]]
+    set loose [deck_param $deck reltol_run]
+    if {$loose ne ""} {
+        lappend checks tight [list --at reltol_run=$tight] "reltol $loose"
     }
-    foreach value $values halved $halves {
-        set check [measure::step_check $value $halved [dict get $row min] [dict get $row max]]
-        set verdict [expr {[dict get $check holds] ? "holds" : "MOVES"}]
-        if {![dict get $check holds]} {
-            set status 1
+    lassign [run_bench $config $bench $name build/timestep/$bench {}] values seconds
+    foreach {suffix arguments what} $checks {
+        lassign [run_bench $config $bench $name build/timestep/${bench}_$suffix $arguments] others seconds_other
+        if {[llength $values] != [llength $others]} {
+            error "timestep: $bench gave [llength $values] values as built and [llength $others] with $suffix"
         }
-        lappend report [format "%-11s %-11s %6.3g %11.5g %11.5g %10.3g %10.3g  %-6s %7.0f %7.0f" \
-            $bench $name [expr {$step * 1e9}] $value $halved [dict get $check move] \
-            [expr {0.1 * [dict get $check margin]}] $verdict $seconds $seconds_half]
+        foreach value $values other $others {
+            set check [measure::step_check $value $other [dict get $row min] [dict get $row max]]
+            set verdict [expr {[dict get $check holds] ? "holds" : "MOVES"}]
+            if {![dict get $check holds]} {
+                set status 1
+            }
+            lappend report [format "%-11s %-11s %-12s %-6s %11.5g %11.5g %10.3g %10.3g  %-6s %7.0f %7.0f" \
+                $bench $name $what $suffix $value $other [dict get $check move] \
+                [expr {0.1 * [dict get $check margin]}] $verdict $seconds $seconds_other]
+        }
     }
 }
 
 puts ""
-puts "time-step check at typ: figure with the step as built and halved"
-puts [format "%-11s %-11s %6s %11s %11s %10s %10s  %-6s %7s %7s" \
-    bench row step_ns built halved move tenth verdict built_s half_s]
+puts "check at typ: figure as built, with the step halved (half) and with the"
+puts "configuration's reltol $tight where the deck sets its own (tight)"
+puts [format "%-11s %-11s %-12s %-6s %11s %11s %10s %10s  %-6s %7s %7s" \
+    bench row built_with check built other move tenth verdict built_s other_s]
 puts [join $report \n]
 exit $status

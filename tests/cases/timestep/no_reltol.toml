@@ -1,0 +1,2 @@
+[spice]
+options = "method=gear"

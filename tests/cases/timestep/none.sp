@@ -1,0 +1,3 @@
+timestep case: no step
+.param other=1
+.end
