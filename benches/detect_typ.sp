@@ -8,9 +8,12 @@ noaquad detect_typ: settled pins against the mixer average times the lowpass DC 
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
-* largest transient time step
+* largest transient time step, and the transient's own tolerance; both
+* hold the figure within a tenth of its margin (make timestep)
 .param max_step=10n
+.param reltol_run=1e-3
 .csparam max_step={max_step}
+.csparam reltol_run={reltol_run}
 
 * lowpass started at the output that a short run predicts, with the summing
 * nodes at the common mode so each capacitor holds that charge; the start
@@ -56,6 +59,7 @@ set start = "$&start"
 
 * pins and mixer averaged over the last four LO cycles
 reset
+option reltol=$&reltol_run
 tran 10n 70u 0 $&max_step
 let vout = v(outp) - v(outn)
 let vmix = v(xdut.mxp) - v(xdut.mxn)
