@@ -36,7 +36,7 @@ module sequencer_tb #(
   // 168.1 mV at slow and 140.2 mV at fast (test_inject, no mismatch), with
   // sigma 1.56 mV over 8 mismatch samples at typ (1.0%). Each edge is the
   // extreme corner less or plus 4 sigma, scaled to that corner, and 5% of
-  // the reading for blocks still being changed: 140.2 - 5.6 - 7.0 = 127.6
+  // the reading as margin for later changes to the chain: 140.2 - 5.6 - 7.0 = 127.6
   // and 168.1 + 6.7 + 8.4 = 183.2, rounded out to 125 and 185 mV. The
   // window holds every reading that the test_inject rows accept (±15% of the
   // expected 151.9 to 155.6 mV, 129.1 to 178.9 mV), and it still rejects a

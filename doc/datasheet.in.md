@@ -213,13 +213,16 @@ never glitch.
 | offset read | 1 | 0 | 0 | 0 | its output offset | ±15.3 mV |
 | DC step, I | 1 | 1 | 0 | 0 | near zero | ±40 mV |
 | DC step, Q | 1 | 1 | 0 | 1 | near zero | ±40 mV |
-| I injection | 0 | 1 | 0 | 0 | about 154 mV | +115 to +176 mV after the offset read |
-| Q injection | 0 | 1 | 1 | 1 | about 154 mV | +115 to +176 mV after the offset read |
+| I injection | 0 | 1 | 0 | 0 | about 154 mV | +125 to +185 mV after the offset read |
+| Q injection | 0 | 1 | 1 | 1 | about 154 mV | +125 to +185 mV after the offset read |
 | Q injection, I read | 0 | 1 | 1 | 0 | near zero | ±40 mV |
 
 The offset window is the 3 mV input-referred limit times (2/π)·8, and the
 ±40 mV windows are a quarter of the 160 mV that a held LO or a full injection
-reads. The settle count is ceil(CLOCK_HZ × SETTLE_US / 10⁶) clocks. With the
+reads. The injection window follows the reference's rppd: the chain reads
+154.2 mV at typ, 168.1 mV at slow and 140.2 mV at fast (test_inject, no
+mismatch), with σ 1.56 mV over 8 mismatch samples at typ. Each edge is the
+extreme corner less or plus 4σ and 5 % of the reading, rounded out. The settle count is ceil(CLOCK_HZ × SETTLE_US / 10⁶) clocks. With the
 defaults (CLOCK_HZ = 1 MHz, SETTLE_US = 200) each step lasts 201 clocks and
 the sequence 1.206 ms. SETTLE_US may not be set below 180 us, seven lowpass
 time constants at slow. The sample rises one settle count after a step's
@@ -231,8 +234,11 @@ clock may run up to 100 MHz with the count set to match.
 @row noaquad sequencer | self-checking testbench failures, around the model | 0 | | model
 @row noaquad sequencer_reset | outputs unknown after reset, Icarus | 0 | | logic
 @row noaquad cosim_offset | co-simulation, offset read: misses | 0 | | logic and transistors, core extracted
+@row noaquad cosim_dc_i | co-simulation, DC step I: misses | 0 | | logic and transistors, core extracted
 @row noaquad cosim_dc_q | co-simulation, DC step Q: misses | 0 | | logic and transistors, core extracted
+@row noaquad cosim_inject_q | co-simulation, Q injection: misses | 0 | | logic and transistors, core extracted
 @row noaquad flow_violations | routing violations | 0 | | OpenROAD flow
+@row noaquad flow_unconstrained | unconstrained endpoints | 0 | | OpenROAD flow
 @row noaquad flow_setup_slow | setup slack at slow, 10 ns clock, 5 % derate | ≥ 0 | ns | OpenROAD flow
 @row noaquad flow_hold_slow | hold slack at slow | ≥ 0 | ns | OpenROAD flow
 @row noaquad flow_setup_fast | setup slack at fast | ≥ 0 | ns | OpenROAD flow
@@ -240,12 +246,12 @@ clock may run up to 100 MHz with the count set to match.
 
 In the co-simulation the sequencer runs in Icarus under ngspice's d_cosim
 and drives the transistor chain through its pins, one run per sample from a
-chosen first step, with the settle count as built. In the run above the DC
-step in I mode (cosim_dc_i) stopped on its time step at typ and slow, at an
-LO edge 86 and 60 us into the step, and read within its window at fast. The
-co-simulation now runs with trapezoidal integration
-(doc/notes/cosim-time-step.md), and CI reruns its three benches at every
-corner on each landing. The flow takes the
+chosen first step, with the settle count as built. The offset read and the
+two DC steps read what an idle chain reads, so the Q injection (about
+154 mV) is co-simulated too: only a chain that receives tinj, tq and iq
+reads it. The DC step in I and the Q injection integrate by the trapezoidal
+rule (doc/notes/cosim-time-step.md, doc/notes/cosim-inject-time-step.md).
+The flow takes the
 sequencer through the kit's stock OpenROAD flow at slow (1.08 V, 125 °C) and
 fast (1.32 V, −40 °C) with the platform's Liberty files, and gives 166 cells
 (25 flip-flops) on a 125.66 × 125.66 um die.
