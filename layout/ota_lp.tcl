@@ -1,28 +1,25 @@
 # device sizes in um: total width and length, as in xschem/ota_lp.sch
 array set size {
-    MB  {16 0.5}   MT  {32 0.5}   MCT {16 0.5}
-    M1  {40 1}     M2  {40 1}
-    M3  {18 3}     M4  {18 3}
+    MB  {16 0.5}   MT  {64 1}     MCT {64 1}
+    M1  {120 1.5}  M2  {120 1.5}
+    M3  {16 8}     M4  {16 8}
     M5  {87 3}     M6  {87 3}
     M7  {100 0.5}  M8  {100 0.5}
-    MC1 {25 0.5}   MC2 {5 0.5}
-    MD1 {5 0.5}    MD2 {1 0.5}
-    M9  {5.6 0.5}  M10 {5.6 0.5}
-    R3  {0.5 150}  R4  {0.5 150}
+    MC1 {40 1}     MC2 {40 1}
+    MD1 {16 8}     MD2 {16 8}
     RSP {0.5 300}  RSN {0.5 300}
     RZP {1 10}     RZN {1 10}
-    CFP {10 10}    CFN {10 10}
     CCP {73 73}    CCN {73 73}
-    CSP {8 8}      CSN {8 8}
+    CSP {16 16}    CSN {16 16}
 }
 
 # finger counts; matched devices share one finger width on the 5 nm grid
 array set fingers {
-    MB 4  MT 8  MCT 4  M7 20  M8 20
-    M1 8  M2 8
-    M3 6  M4 6  M5 29  M6 29
-    MC1 10  MC2 2
-    MD1 2  MD2 1  M9 2  M10 2
+    MB 4  MT 16  MCT 16  M7 20  M8 20
+    M1 24  M2 24
+    M3 4  M4 4  M5 29  M6 29
+    MC1 8  MC2 8
+    MD1 4  MD2 4
 }
 
 # rhigh segment length; every long rhigh is drawn as equal segments in series
@@ -33,18 +30,17 @@ array set pin {
     MB  {ib ib}     MT  {tail ib}   MCT {ctail ib}
     M7  {outp ib}   M8  {outn ib}
     M1  {ap inp}    M2  {an inn}
-    MC1 {cmd cms}   MC2 {cmn vcm}
-    M3  {ap cmx}    M4  {an cmx}
+    MC1 {cmd vcm}   MC2 {cmn cms}
+    M3  {ap cmn}    M4  {an cmn}
     M5  {outp ap}   M6  {outn an}
     MD1 {cmd cmd}   MD2 {cmn cmn}
-    M9  {outp cmn}  M10 {outn cmn}
 }
 set diodes {MB MD1 MD2}
 
 # vertical metal4 trunks, x in um
 array set trunk {
     vdd -7.2  ib -6.0  ctail -4.8  cmd -3.6  tail -2.4  inp -1.2
-    cmx 0  inn 1.2  cmn 2.4  cms 3.6  vcm 4.8  vss 7.2
+    cmn 0  inn 1.2  cms 3.6  vcm 4.8  vss 7.2
     ap -22  an 22  outp -24  outn 24
 }
 set wide {vdd vss}
@@ -400,21 +396,18 @@ lappend rows [list nmos vss vss \
 set second [list [segment sg13_lv_nmos [list d {*}[interdigit M5 M6 [expr {$fingers(M5) / 2 - $pairs}]] d]]]
 if {$odd} {lappend second [segment sg13_lv_nmos {M5 M6} drain]}
 lappend rows [list nmos vss vss $second {outn -0.5 vss 0 outp 0.5} {ap} {an}]
-lappend rows [list nmos vss vss \
-    [list [segment sg13_lv_nmos [list d {*}[interdigit M3 M4 [expr {$fingers(M3) / 2}]] d]]] \
-    {an -0.48 vss 0 ap 0.48} {M3} {M4}]
+foreach first {M3 M4} second {M4 M3} {
+    lappend rows [list nmos vss vss \
+        [list [segment sg13_lv_nmos [list d {*}[interdigit $first $second [expr {$fingers(M3) / 4}]] d]]] \
+        {an -0.6 vss 0 ap 0.6} {cmn} {}]
+}
 
-# cmfb sinks and diodes
+# cmfb diodes, pair and tails
 lappend rows [list nmos vss vss \
-    [list [segment sg13_lv_nmos [list d {*}[repeat M9 $fingers(M9)]]] \
-          [segment sg13_lv_nmos [list {*}[repeat MD1 $fingers(MD1)] d]] \
-          [segment sg13_lv_nmos [repeat MD2 $fingers(MD2)]] \
-          [segment sg13_lv_nmos [list d {*}[repeat M10 $fingers(M10)]]]] \
-    {outp -0.75 outn -0.75 vss -0.25 cmn 0.25 cmd 0.75} {cmn} {}]
-set cmfb [expr {$fingers(MC1) / 2}]
+    [list [segment sg13_lv_nmos [list d {*}[interdigit MD2 MD1 [expr {$fingers(MD1) / 2}]] d]]] \
+    {cmd -0.6 vss 0 cmn 0.6} {} {}]
 lappend rows [list pmos ctail ctail \
-    [list [segment sg13_lv_pmos [list d {*}[repeat MC1 [expr {($cmfb / 2) * 2}]] \
-        {*}[repeat MC2 $fingers(MC2)] {*}[repeat MC1 [expr {($cmfb - $cmfb / 2) * 2}]] d]]] \
+    [list [segment sg13_lv_pmos [list d {*}[interdigit MC1 MC2 [expr {$fingers(MC1) / 2}]] d]]] \
     {cmd -0.6 ctail 0 cmn 0.6} {cms} {vcm}]
 lappend rows [list pmos tail tail \
     [list [segment sg13_lv_pmos [list d {*}[interdigit M1 M2 [expr {$fingers(M1) / 4}]] d]]] \
@@ -422,9 +415,10 @@ lappend rows [list pmos tail tail \
 lappend rows [list pmos tail tail \
     [list [segment sg13_lv_pmos [list d {*}[interdigit M2 M1 [expr {$fingers(M1) / 4}]] d]]] \
     {ap -0.6 tail 0 an 0.6} {inp} {inn}]
-set half [concat [repeat MT [expr {$fingers(MT) / 2}]] [repeat MCT [expr {$fingers(MCT) / 2}]] [repeat MB [expr {$fingers(MB) / 2}]]]
+set half [concat [repeat MT [expr {$fingers(MT) / 2}]] [repeat MCT [expr {$fingers(MCT) / 2}]]]
 lappend rows [list pmos vdd vdd \
-    [list [segment sg13_lv_pmos [list d {*}$half {*}[lreverse $half] d]]] \
+    [list [segment sg13_lv_pmos [list d {*}$half {*}[lreverse $half] d]] \
+          [segment sg13_lv_pmos [list d {*}[repeat MB $fingers(MB)] d]]] \
     {vdd -0.75 tail -0.25 ctail 0.25 ib 0.75} {ib} {}]
 lappend rows [list pmos vdd vdd \
     [list [segment sg13_lv_pmos [list d {*}[repeat M7 $fingers(M7)] d]] \
@@ -448,17 +442,14 @@ set xr [expr {$widest + 3.5}]
 set rlen [expr {$segment + 0.8}]
 set yr [expr {$rowtop - $rlen / 2.0}]
 set sense [expr {int(round([lindex $size(RSP) 1] / $segment))}]
-set load [expr {int(round([lindex $size(R3) 1] / $segment))}]
 set colp {}
 set coln {}
-for {set k [expr {$sense + $load - 1}]} {$k >= 0} {incr k -1} {
+for {set k [expr {$sense - 1}]} {$k >= 0} {incr k -1} {
     lappend colp [expr {-$xr - $k * $pitch}]
 }
 foreach x [lreverse $colp] {lappend coln [expr {-$x}]}
-set rsp [resistor rhigh RSP [lrange $colp 0 [expr {$sense - 1}]] $yr]
-set r3 [resistor rhigh R3 [lrange $colp $sense end] $yr]
-set rsn [resistor rhigh RSN [lreverse [lrange $coln end-[expr {$sense - 1}] end]] $yr]
-set r4 [resistor rhigh R4 [lreverse [lrange $coln 0 [expr {$load - 1}]]] $yr]
+set rsp [resistor rhigh RSP $colp $yr]
+set rsn [resistor rhigh RSN [lreverse $coln] $yr]
 
 set track [expr {$rowtop + 0.5}]
 proc nexttrack {} {
@@ -472,34 +463,19 @@ padtotrunk outn [lindex $rsn 0] $t
 set t [nexttrack]
 padtotrunk cms [lindex $rsp 1] $t
 padtotrunk cms [lindex $rsn 1] $t
-set t [nexttrack]
-padtotrunk ap [lindex $r3 0] $t
-padtotrunk an [lindex $r4 0] $t
-set t [nexttrack]
-padtotrunk cmx [lindex $r3 1] $t
-padtotrunk cmx [lindex $r4 1] $t
-
 
 # small capacitors and zero resistors above the rows, mirrored
-set tap [nexttrack]
-set tcmx [nexttrack]
 set tout [nexttrack]
 set tcms [nexttrack]
 set tzero [nexttrack]
-set ysmall [expr {$track + 7.0}]
-set xcf 13.0
+set smallhalf [expr {[lindex $size(CSP) 1] / 2.0}]
+set ysmall [expr {$track + 3.0 + $smallhalf}]
 set xcs 31.0
 set xrz 44.0
 set xbig 40.0
-set ybig [expr {$ysmall + 6.0 + [lindex $size(CCP) 1] / 2.0 + 3.0}]
+set ybig [expr {$ysmall + $smallhalf + 2.0 + [lindex $size(CCP) 1] / 2.0 + 3.0}]
 set edge [expr {$ybig - [lindex $size(CCP) 1] / 2.0 - 0.6}]
 foreach side {-1 1} p {P N} first {ap an} out {outp outn} zero {zp zn} {
-    set xt [expr {$side * ($xcf - 2.5)}]
-    set xb [expr {$side * ($xcf + 2.5)}]
-    capacitor CF$p [expr {$side * $xcf}] $ysmall $first $xt $tap cmx $xb $tcmx
-    landing $first $xt $tap
-    landing cmx $xb $tcmx
-
     set xt [expr {$side * ($xcs - 2.0)}]
     set xb [expr {$side * ($xcs + 2.0)}]
     capacitor CS$p [expr {$side * $xcs}] $ysmall $out $xt $tout cms $xb $tcms
