@@ -16,7 +16,7 @@ T {input pair and tail} -1560 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1250 -440 0 0 {name=MB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1230 -470 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -1230 -440 0 1 {name=l2 lab=vdd}
-T {bias diode, 10 uA from ib, W/L 32 for a low tail vdsat} -1200 -450 0 0 0.2 0.2 {}
+T {bias diode, 10 uA from ib; L = 0.5 um as M7, M8, which mirror it} -1200 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1290 -440 0 1 {name=l3 lab=ib}
 N -1270 -440 -1290 -440 {lab=ib}
 N -1290 -440 -1290 -390 {lab=ib}
@@ -76,7 +76,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -300 -260 0 0 {name=M5 l=3u w=87u ng=29 m=1 model
 C {lab_pin.sym} -320 -260 0 0 {name=l32 lab=ap}
 C {lab_pin.sym} -280 -230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} -280 -260 0 1 {name=l34 lab=vss}
-T {4.83x load at the same L and finger width, about 55 uA; W/L 29 keeps 70 mV above vdsat at full scale, fast} -250 -270 0 0 0.2 0.2 {}
+T {output sink, takes what M7 gives less the load, its gate set by the common-mode loop; W/L 29 keeps it above vdsat at full scale, fast} -250 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M6 l=3u w=87u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -260 0 0 {name=l35 lab=an}
 C {lab_pin.sym} 220 -230 0 1 {name=l36 lab=vss}
