@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DATASHEET_RUN ?= build/signoff
 DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
 
-.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply clean
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners ota-lp-offset gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply clean
 .PHONY: sequencer sequencer-check sequencer-reset flow
 .DELETE_ON_ERROR:
 
@@ -72,6 +72,13 @@ offset-corners: netlist layout
 	@for corner in slow fast; do \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 4 || exit 1; \
 	done > $(RECORDS)/offset-corners.log 2>&1; status=$$?; cat $(RECORDS)/offset-corners.log; exit $$status
+
+# ota_lp's own offset and output common mode over 100 extracted samples at typ,
+# recorded and not gated
+ota-lp-offset: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim signoff/ota_lp.toml block_offset --corner typ --samples 100 -j 2 \
+	  > $(RECORDS)/ota-lp-offset.log 2>&1; status=$$?; cat $(RECORDS)/ota-lp-offset.log; exit $$status
 
 # gain-code changes at slow and fast: the new shunt must lead the new tap,
 # and the old tap must lead the old shunt

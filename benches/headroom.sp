@@ -30,11 +30,13 @@ foreach phase 0 180
   alterparam phi=$phase
   reset
   save v(outp) v(outn) v(xdut.ifp) v(xdut.ifn) v(vcm)
-  foreach block if lp
-    foreach device m5 m6 m9 m10
-      save @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vds]
-      save @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vdss]
-    end
+  foreach device m5 m6 m9 m10
+    save @n.xdut.xif.xota.x{$device}.nsg13_lv_nmos[vds]
+    save @n.xdut.xif.xota.x{$device}.nsg13_lv_nmos[vdss]
+  end
+  foreach device m5 m6 m3 m4
+    save @n.xdut.xlp.xota.x{$device}.nsg13_lv_nmos[vds]
+    save @n.xdut.xlp.xota.x{$device}.nsg13_lv_nmos[vdss]
   end
   tran 10n 6u 0 20n
 
@@ -47,14 +49,20 @@ foreach phase 0 180
   echo "if_cm_offset_{$phase}deg_mv = $&if_cm_mv"
   echo "lp_cm_offset_{$phase}deg_mv = $&lp_cm_mv"
 
-  foreach block if lp
-    foreach device m5 m6 m9 m10
-      let margin = 1000 * (@n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vds] - @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vdss])
-      meas tran lowest min margin from=4u to=6u
-      echo "{$block}_{$device}_{$phase}deg_mv = $&lowest"
-      if lowest < $worst
-        set worst = "$&lowest"
-      end
+  foreach device m5 m6 m9 m10
+    let margin = 1000 * (@n.xdut.xif.xota.x{$device}.nsg13_lv_nmos[vds] - @n.xdut.xif.xota.x{$device}.nsg13_lv_nmos[vdss])
+    meas tran lowest min margin from=4u to=6u
+    echo "if_{$device}_{$phase}deg_mv = $&lowest"
+    if lowest < $worst
+      set worst = "$&lowest"
+    end
+  end
+  foreach device m5 m6 m3 m4
+    let margin = 1000 * (@n.xdut.xlp.xota.x{$device}.nsg13_lv_nmos[vds] - @n.xdut.xlp.xota.x{$device}.nsg13_lv_nmos[vdss])
+    meas tran lowest min margin from=4u to=6u
+    echo "lp_{$device}_{$phase}deg_mv = $&lowest"
+    if lowest < $worst
+      set worst = "$&lowest"
     end
   end
 end

@@ -43,6 +43,9 @@ let vout = v(outp) - v(outn)
 let loop_gain = (vout - $out_a) / (vin - $in_a)
 let out_zero = vout - loop_gain * vin
 let offset_mv = 1000 * out_zero / (1 - loop_gain)
-print loop_gain out_zero offset_mv
+
+* output common mode against vcm, recorded over mismatch
+let output_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+print loop_gain out_zero offset_mv output_cm_mv
 .endc
 .end

@@ -174,5 +174,10 @@ ac dec 40 10 1g
 let h = (v(lpoutp) + v(lpoutn)) / 2
 let t = h / (1 - h)
 wrdata loop_lp_cm.txt t
+
+* ota_lp's cmfb gain at DC, from the same t at 10 Hz; it reads a little under
+* the gain at the cmfb pair, because vcm reaches the output slightly weaker
+let lp_cmfb_gain = mag(t[0])
+echo "lp_cmfb_gain = $&lp_cmfb_gain"
 .endc
 .end

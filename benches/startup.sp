@@ -11,13 +11,14 @@ noaquad startup: 10 us supply ramp, at 0 dB and at 18 dB
 .control
 set num_threads=1
 set wr_singlescale
+* 36 us leaves 6 us of record after the 20 us that start-up may take
 foreach code 0 3
   let high = floor($code / 2)
   let low = $code - 2 * high
   alterparam code1 = $&high
   alterparam code0 = $&low
   reset
-  tran 10n 50u 0 20n
+  tran 10n 36u 0 20n
   let cm_if = (v(xdut.ifp) + v(xdut.ifn)) / 2
   let cm_lp = (v(outp) + v(outn)) / 2
   let reference = v(vcm)

@@ -650,3 +650,20 @@ proc measure::injection {harmonics fundamental readings gain_lp out_zero amplitu
         quad_pct [expr {100.0 * abs($vout_10) / $scale}] \
         quad_error_pct [expr {100.0 * ($vout_10 - $quadrature) / $scale}]]
 }
+
+# the value farthest from zero, with its sign
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set largest ""
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: $value is not a number"
+        }
+        if {$largest eq "" || abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
+}

@@ -217,4 +217,10 @@ check step_sign {![dict get [measure::step_check 60.0 58.4 45.0 ""] holds] && ![
 fails step_unmet {measure::step_check 1.2 1.1 "" 1.0} "*does not meet*"
 fails step_no_limit {measure::step_check 1.2 1.1 "" ""} "*without a limit*"
 
+# largest magnitude keeps its sign, in either order
+check largest_negative {[measure::largest_magnitude {1.5 -3.0}] == -3.0 && [measure::largest_magnitude {-3.0 1.5}] == -3.0}
+check largest_positive {[measure::largest_magnitude {3.0 -1.5}] == 3.0 && [measure::largest_magnitude {-1.5 3.0}] == 3.0}
+fails largest_empty {measure::largest_magnitude {}} "*no values*"
+fails largest_garbled {measure::largest_magnitude {1.5 x3}} "*not a number*"
+
 finish measure
