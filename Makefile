@@ -106,7 +106,7 @@ headroom: netlist layout
 # the chain's short benches and the drawn blocks' own at corners off the sign-off grid
 crossed: netlist layout
 	@mkdir -p $(RECORDS)
-	@signoff sim benches/crossed.toml gain linearity detect startup stability injection block_offset \
+	@signoff sim benches/crossed.toml gain linearity detect startup startup_unloaded stability injection block_offset \
 	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
 	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
 
