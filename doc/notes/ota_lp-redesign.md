@@ -33,8 +33,8 @@ Figures are from the extracted ota_lp with the other cells as schematics, unless
 | output common mode against vcm, 100 kohm load (mV) | −2.25 | −1.64 | −3.39 | startup |
 | output common mode against vcm, no resistive load (mV) | −2.14 | −1.56 | −3.18 | startup_unloaded |
 | start-up settling (us) | 0.236 | 0.273 | 0.207 | startup |
-| ota_lp M3, M4 vds − vdsat at full scale, lowest (mV), schematic | | | 12.7 | headroom |
-| ota_lp M5, M6 vds − vdsat at full scale, lowest (mV), schematic | | | 73.3 | headroom |
+| ota_lp M3, M4 vds − vdsat at full scale, lowest (mV), schematic | 110.8 | 214.4 | 12.7 | make headroom |
+| ota_lp M5, M6 vds − vdsat at full scale, lowest (mV), schematic | 101.6 | 129.9 | 73.3 | make headroom |
 
 Before the change the output common mode after start-up read +3.1, +16.3 and −8.7 mV at typ, slow and fast (crossed-corners.md). The CMFB gain is read from the lowpass's response to vcm, h / (1 − h) at 10 Hz, and lies under the in-cell loop gain (236, 103 and 652 with a break at the gate of MC2, schematic), because the CMFB pair passes vcm slightly weaker than cms.
 
@@ -53,4 +53,4 @@ The figures before come from the review's runs and from the datasheet's run of 2
 
 ## Runs
 
-Each run is `signoff sim CONFIG BENCH --corner CORNER` from the worktree's root, one corner at a time, on a machine shared with three other workers. Their wall times per corner were 55 to 331 s for stability, 378 to 454 s for startup (two runs of 36 us, 100 us before), 181 to 239 s for startup_unloaded, 31 s for gain, 192 s for linearity, 504 s for detect, 611 s for ripple and 49 s for power at typ. The headroom bench ran at fast alone (`signoff sim benches/records.toml headroom --corner fast --samples 0 --schematic`, 48 s). At typ, gain_step reads 0.083 dB, phase_spread 0.40 deg, linearity 0.0086 % FS, detect 0.012 % FS and ripple 0.74 mV p-p.
+Each run is `signoff sim CONFIG BENCH --corner CORNER` from the worktree's root, one corner at a time, on a machine shared with three other workers. Their wall times per corner were 55 to 331 s for stability, 378 to 454 s for startup (two runs of 36 us, 100 us before), 181 to 239 s for startup_unloaded, 31 s for gain, 192 s for linearity, 504 s for detect, 611 s for ripple and 49 s for power at typ. make headroom (doc/runs/headroom.log) took 151 s for its three corners. The loads keep only 12.7 mV above vdsat at fast and full scale, because ap sits at the gate voltage that M5 needs for its current. At typ, gain_step reads 0.083 dB, phase_spread 0.40 deg, linearity 0.0086 % FS, detect 0.012 % FS and ripple 0.74 mV p-p.
