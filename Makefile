@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DATASHEET_RUN ?= build/signoff
 DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
 
-.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply clean
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners ota-lp-offset gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply clean
 .PHONY: sequencer sequencer-check sequencer-reset flow
 .DELETE_ON_ERROR:
 
@@ -73,6 +73,13 @@ offset-corners: netlist layout
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 4 || exit 1; \
 	done > $(RECORDS)/offset-corners.log 2>&1; status=$$?; cat $(RECORDS)/offset-corners.log; exit $$status
 
+# ota_lp's own offset and output common mode over 100 extracted samples at typ,
+# recorded and not gated
+ota-lp-offset: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim signoff/ota_lp.toml block_offset --corner typ --samples 100 -j 2 \
+	  > $(RECORDS)/ota-lp-offset.log 2>&1; status=$$?; cat $(RECORDS)/ota-lp-offset.log; exit $$status
+
 # gain-code changes at slow and fast: the new shunt must lead the new tap,
 # and the old tap must lead the old shunt
 gain-change: netlist layout
@@ -99,7 +106,7 @@ headroom: netlist layout
 # the chain's short benches and the drawn blocks' own at corners off the sign-off grid
 crossed: netlist layout
 	@mkdir -p $(RECORDS)
-	@signoff sim benches/crossed.toml gain linearity detect startup stability injection block_offset \
+	@signoff sim benches/crossed.toml gain linearity detect startup startup_unloaded stability injection block_offset \
 	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
 	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
 
