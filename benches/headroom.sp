@@ -1,4 +1,4 @@
-noaquad headroom: output-stage vds - vdsat of both OTAs at full scale, 18 dB
+noaquad headroom: output-stage vds - vdsat of both OTAs at full scale, 18 dB, and of the bias devices
 .include $ROOT/spice/ifamp.spice
 .include $ROOT/spice/lpf.spice
 .include $ROOT/spice/noaquad.spice
@@ -36,6 +36,14 @@ foreach phase 0 180
       save @n.xdut.x{$block}.xota.x{$device}.nsg13_lv_nmos[vdss]
     end
   end
+  foreach device mn1c mn2c mn3c mn1 mn2 mn3 mn4 mn6
+    save @n.xdut.xbias.x{$device}.nsg13_lv_nmos[vds]
+    save @n.xdut.xbias.x{$device}.nsg13_lv_nmos[vdss]
+  end
+  foreach device mp1c mp2c mp5c mp1 mp2 mp3 mp5
+    save @n.xdut.xbias.x{$device}.nsg13_lv_pmos[vds]
+    save @n.xdut.xbias.x{$device}.nsg13_lv_pmos[vdss]
+  end
   tran 10n 6u 0 20n
 
   let if_cm = (v(xdut.ifp) + v(xdut.ifn)) / 2 - v(vcm)
@@ -57,7 +65,29 @@ foreach phase 0 180
       end
     end
   end
+
+  foreach device mn1c mn2c mn3c mn1 mn2 mn3 mn4 mn6
+    let margin = 1000 * (@n.xdut.xbias.x{$device}.nsg13_lv_nmos[vds] - @n.xdut.xbias.x{$device}.nsg13_lv_nmos[vdss])
+    meas tran lowest min margin from=4u to=6u
+    echo "bias_{$device}_{$phase}deg_mv = $&lowest"
+  end
+  foreach device mp1c mp2c mp5c mp1 mp2 mp3 mp5
+    let margin = 1000 * (@n.xdut.xbias.x{$device}.nsg13_lv_pmos[vds] - @n.xdut.xbias.x{$device}.nsg13_lv_pmos[vdss])
+    meas tran lowest min margin from=4u to=6u
+    echo "bias_{$device}_{$phase}deg_mv = $&lowest"
+  end
 end
 echo "worst_mv = $worst"
+
+* the test reference legs carry current only while tinj is high
+alterparam tin=1
+reset
+op
+foreach device mp4c mp4
+  let margin = 1000 * (@n.xdut.xbias.x{$device}.nsg13_lv_pmos[vds] - @n.xdut.xbias.x{$device}.nsg13_lv_pmos[vdss])
+  echo "bias_{$device}_injection_mv = $&margin"
+end
+let margin = 1000 * (@n.xdut.xbias.xmn5.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn5.nsg13_lv_nmos[vdss])
+echo "bias_mn5_injection_mv = $&margin"
 .endc
 .end
