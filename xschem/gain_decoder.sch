@@ -423,3 +423,14 @@ T {tap enable = sel and late, shunt enable = sel or late} 2700 460 0 0 0.2 0.2 {
 T {a tap must never close without its shunt, because the loop then runs} 2700 490 0 0 0.2 0.2 {}
 T {near a feedback factor of 0.52 on an OTA compensated for 1/9} 2700 510 0 0 0.2 0.2 {}
 T {drivers: 1u/2u for the 24u tap 1 gate} 2700 760 0 0 0.2 0.2 {}
+T {pull-downs: 0.15u x 100u, 0.21 to 0.27 uA at vdd, so an open pin reads low} 1200 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -320 0 0 {name=MPULL1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -350 0 1 {name=l440 lab=g1}
+C {lab_pin.sym} 1180 -320 0 0 {name=l441 lab=vdd}
+C {lab_pin.sym} 1220 -290 0 1 {name=l442 lab=vss}
+C {lab_pin.sym} 1220 -320 0 1 {name=l443 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -180 0 0 {name=MPULL0 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -210 0 1 {name=l444 lab=g0}
+C {lab_pin.sym} 1180 -180 0 0 {name=l445 lab=vdd}
+C {lab_pin.sym} 1220 -150 0 1 {name=l446 lab=vss}
+C {lab_pin.sym} 1220 -180 0 1 {name=l447 lab=vss}

@@ -185,3 +185,9 @@ T {route to the quad} 1240 195 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1450 150 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1450 120 0 1 {name=l138 lab=lob}
 C {lab_pin.sym} 1450 180 0 1 {name=l139 lab=vss}
+T {pull-downs: 0.15u x 100u, 0.21 to 0.27 uA at vdd, so an open pin reads low} -700 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -80 0 0 {name=MPULLIQ l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 -110 0 1 {name=l140 lab=iq}
+C {lab_pin.sym} -720 -80 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} -680 -50 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} -680 -80 0 1 {name=l143 lab=vss}
