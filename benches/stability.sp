@@ -7,7 +7,7 @@ vdd vdd 0 dc {vdd}
 iref iref 0 dc 10u
 xbias vdd 0 iref vcm ib_if ib_lp ib_injp ib_injn bias
 
-* IF amplifier, driven from 1 kohm per side through the test switches, test pins low
+* IF amplifier, driven from 1 kohm per side, test pins low
 vsp srcp 0 dc 0.35
 vsn srcn 0 dc 0.35
 rsp srcp inp 1k
@@ -15,11 +15,11 @@ rsn srcn inn 1k
 vtsh tshort 0 dc 0
 vtin tinj 0 dc 0
 vtqs tq 0 dc 0
-xtest vdd 0 inp inn ifinp ifinn lo_i lo_q tshort tinj tq vcm ib_injp ib_injn testmode
 vg1 g1 0 dc {code1*vdd}
 vg0 g0 0 dc {code0*vdd}
 xdecoder vdd 0 g1 g0 tap1 tap2 tap4 tap8 shunt1 shunt2 shunt4 gain_decoder
-xgain vdd 0 ifinp ifinn ifp ifn ifsump ifsumn tap1 tap2 tap4 tap8 shunt1 shunt2 shunt4 ifgain
+xgain vdd 0 inp inn rinp rinn ifp ifn ifsump ifsumn tap1 tap2 tap4 tap8 shunt1 shunt2 shunt4 ifgain
+xtest vdd 0 rinp rinn ifsump ifsumn lo_i lo_q tshort tinj tq vcm ib_injp ib_injn testmode
 xotaif vdd 0 ifsumn ifsump ifoutp ifoutn vcmif ib_if ota_if
 
 * mixer and LO driver between the amplifiers, lo_i held high so the

@@ -200,6 +200,28 @@ proc measure::endpoint_nonlinearity {points} {
     return [expr {100.0 * $worst / $full_scale}]
 }
 
+# fall of the incremental gain from the lowest two amplitudes to the highest
+# two, in %; differences leave out any offset at the output
+proc measure::compression {points} {
+    if {[llength $points] < 3} {
+        error "measure: a compression needs at least three points"
+    }
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points 0] x0 y0
+    lassign [lindex $points 1] x1 y1
+    lassign [lindex $points end-1] x2 y2
+    lassign [lindex $points end] x3 y3
+    if {$x1 == $x0 || $x3 == $x2} {
+        error "measure: two points have the same amplitude"
+    }
+    set low [expr {double($y1 - $y0) / ($x1 - $x0)}]
+    if {$low == 0.0} {
+        error "measure: the output does not move with the input"
+    }
+    set high [expr {double($y3 - $y2) / ($x3 - $x2)}]
+    return [expr {100.0 * (1.0 - $high / $low)}]
+}
+
 # Loop gain T(f) with T > 0 at low frequency: the margin is 180 degrees plus
 # the unwrapped phase where |T| first falls through 1.
 proc measure::phase_margin {rows} {
@@ -259,6 +281,29 @@ proc measure::phase_margin {rows} {
         }
     }
     error "measure: the loop gain never falls below 1"
+}
+
+# loop gain at the lowest frequency of a {frequency real imaginary} table,
+# which must be positive there
+proc measure::dc_loop_gain {rows} {
+    if {[llength $rows] < 2} {
+        error "measure: a loop gain needs at least two frequencies"
+    }
+    set previous 0.0
+    foreach row $rows {
+        if {[llength $row] != 3 || ![string is double -strict [lindex $row 0]]} {
+            error "measure: a loop gain row is {frequency real imaginary}, not {$row}"
+        }
+        if {[lindex $row 0] <= $previous} {
+            error "measure: frequencies must rise and be positive"
+        }
+        set previous [lindex $row 0]
+    }
+    lassign [lindex $rows 0] f re im
+    if {$re <= 0.0 || abs($im) > $re} {
+        error "measure: the loop gain is not positive at the lowest frequency"
+    }
+    return [expr {hypot($re, $im)}]
 }
 
 # time after t0 from which v stays within tol of its mean over the last window

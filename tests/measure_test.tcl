@@ -74,6 +74,17 @@ check line_negative_slope {[near [measure::endpoint_nonlinearity {{1 -2} {2 -4.1
 fails line_flat {measure::endpoint_nonlinearity {{1 1} {2 1} {3 1}}} "*does not move*"
 fails line_two {measure::endpoint_nonlinearity {{1 1} {2 2}}} "*three points*"
 
+# incremental gain at the top against the bottom: slope 0.9 over 0..1 and
+# 0.5 over 2..3, so the gain falls by 1 - 0.5 / 0.9
+set points {{0 0.5} {1 1.4} {2 2.1} {3 2.6}}
+check compression_known {[near [measure::compression $points] [expr {100.0 * (1.0 - 0.5 / 0.9)}] 1e-9]}
+check compression_order {[near [measure::compression [lreverse $points]] [expr {100.0 * (1.0 - 0.5 / 0.9)}] 1e-9]}
+check compression_expansion {[near [measure::compression {{0 0} {1 1} {2 3}}] -100.0 1e-9]}
+check compression_inverting {[near [measure::compression {{0 0} {1 -2} {2 -3}}] 50.0 1e-9]}
+fails compression_flat {measure::compression {{1 1} {2 1} {3 2}}} "*does not move*"
+fails compression_two {measure::compression {{1 1} {2 2}}} "*three points*"
+fails compression_garbled {measure::compression {{1 1} {1 2} {3 4}}} "*same amplitude*"
+
 # phase margin of a two-pole loop, against the closed form
 proc two_pole {dc f1 f2} {
     set rows {}
@@ -119,6 +130,15 @@ fails margin_small {measure::phase_margin [two_pole 0.5 1e4 1e7]} "*below 1 at t
 fails margin_no_crossing {measure::phase_margin [lrange [two_pole 1000.0 1e4 1e7] 0 20]} "*never falls*"
 fails margin_garbled {measure::phase_margin {{1e3 10 0} {1e4 5}}} "*loop gain row*"
 fails margin_order {measure::phase_margin {{1e4 10 0} {1e3 5 0}}} "*must rise*"
+
+# loop gain at the lowest frequency
+check dc_gain_known {[near [measure::dc_loop_gain [two_pole 1000.0 1e6 1e8]] 1000.0 0.01]}
+check dc_gain_small {[near [measure::dc_loop_gain [two_pole 4.5 1e4 1e7]] 4.5 0.001]}
+fails dc_gain_inverted {measure::dc_loop_gain $inverted} "*not positive*"
+fails dc_gain_garbled {measure::dc_loop_gain {{1e3 10 0} {1e4 5}}} "*loop gain row*"
+fails dc_gain_text {measure::dc_loop_gain {{low 10 0} {1e4 5 0}}} "*loop gain row*"
+fails dc_gain_order {measure::dc_loop_gain {{1e4 10 0} {1e3 5 0}}} "*must rise*"
+fails dc_gain_empty {measure::dc_loop_gain {}} "*two frequencies*"
 
 # settling of a first-order step
 set tau 2e-6

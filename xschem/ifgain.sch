@@ -8,6 +8,8 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -510 0 0 {name=p4 lab=inn}
+C {iopin.sym} -300 -540 0 0 {name=p16 lab=rinp}
+C {iopin.sym} -300 -510 0 0 {name=p17 lab=rinn}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=ifp}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=ifn}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=sump}
@@ -19,13 +21,13 @@ C {ipin.sym} -400 -270 0 0 {name=p12 lab=tap8}
 C {ipin.sym} -400 -240 0 0 {name=p13 lab=shunt1}
 C {ipin.sym} -400 -210 0 0 {name=p14 lab=shunt2}
 C {ipin.sym} -400 -180 0 0 {name=p15 lab=shunt4}
-T {input resistors: Rin = 9k less 69 ohm for the series test switch at typ, source 1k completes Ru} -160 -640 0 0 0.2 0.2 {}
+T {input resistors: Rin = 9k less 69 ohm for the test cell's switch at the summing node, source 1k completes Ru} -160 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -520 0 0 {name=RINP w=2e-6 l=68.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -550 0 1 {name=l1 lab=inp}
-C {lab_pin.sym} -100 -490 0 1 {name=l2 lab=sump}
+C {lab_pin.sym} -100 -490 0 1 {name=l2 lab=rinp}
 C {sg13g2_pr/rppd.sym} 0 -520 0 0 {name=RINN w=2e-6 l=68.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -550 0 1 {name=l3 lab=inn}
-C {lab_pin.sym} 0 -490 0 1 {name=l4 lab=sumn}
+C {lab_pin.sym} 0 -490 0 1 {name=l4 lab=rinn}
 T {ladder units: Ru = 10k, 3u x 115.6u (347 um2) for 0.03 dB ratio at 3 sigma} -160 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -320 0 0 {name=RLP1 w=3e-6 l=115.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -350 0 1 {name=l5 lab=ifp}

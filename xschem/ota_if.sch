@@ -25,12 +25,12 @@ C {lab_pin.sym} -20 -50 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 -80 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -50 0 1 {name=l8 lab=vdd}
 T {input tail, 50 uA, single device for headroom} 50 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MCT l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MCT l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 1 {name=l9 lab=ctail}
 C {lab_pin.sym} -20 150 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=vdd}
-T {cmfb tail, 15 uA} 50 130 0 0 0.2 0.2 {}
+T {cmfb tail, 1.25 uA: low gm, so 0.1 pF of Miller sets a 10 MHz crossover} 50 130 0 0 0.2 0.2 {}
 T {input pair} 460 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -250 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -220 0 1 {name=l13 lab=ap}
@@ -133,36 +133,36 @@ T {sense bypass: lifts the cmfb pole} 2130 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=CSN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -130 0 1 {name=l75 lab=outn}
 C {lab_pin.sym} 2100 -70 0 1 {name=l76 lab=cms}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 50 0 0 {name=MC1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 50 0 0 {name=MC1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 80 0 1 {name=l77 lab=cmd}
 C {lab_pin.sym} 1780 50 0 0 {name=l78 lab=cms}
 C {lab_pin.sym} 1820 20 0 1 {name=l79 lab=ctail}
 C {lab_pin.sym} 1820 50 0 1 {name=l80 lab=ctail}
-T {sense side, 6x wide} 1850 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=MC2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cmfb pair: equal halves, weak inversion} 1850 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=MC2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 280 0 1 {name=l81 lab=cmn}
 C {lab_pin.sym} 1780 250 0 0 {name=l82 lab=vcm}
 C {lab_pin.sym} 1820 220 0 1 {name=l83 lab=ctail}
 C {lab_pin.sym} 1820 250 0 1 {name=l84 lab=ctail}
-T {vcm side: 1/7 of the tail at balance, the whole tail when the outputs are high} 1850 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MD1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vcm side: the whole tail into cmn when the outputs are high} 1850 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 450 0 0 {name=MD1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 420 0 1 {name=l85 lab=cmd}
 C {lab_pin.sym} 1780 450 0 0 {name=l86 lab=cmd}
 C {lab_pin.sym} 1820 480 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1820 450 0 1 {name=l88 lab=vss}
-T {dummy diode, matches mc1 drain} 1850 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, L = 1u for a gain near 100 at cmn} 1850 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 650 0 0 {name=MD2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 620 0 1 {name=l89 lab=cmn}
-C {lab_pin.sym} 1780 650 0 0 {name=l90 lab=cmn}
+C {lab_pin.sym} 1780 650 0 0 {name=l90 lab=cmd}
 C {lab_pin.sym} 1820 680 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1820 650 0 1 {name=l92 lab=vss}
-T {cmfb diode} 1850 630 0 0 0.2 0.2 {}
+T {mirror output: cmn is high impedance, cmfb dc loop gain 78 to 180} 1850 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=M9 l=0.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 820 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 1780 850 0 0 {name=l94 lab=cmn}
 C {lab_pin.sym} 1820 880 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 850 0 1 {name=l96 lab=vss}
-T {cmfb sink: about 35 uA, up to 200 uA to pull the outputs down at start-up} 1850 830 0 0 0.2 0.2 {}
+T {cmfb sink: 38 to 51 uA, up to 200 uA to pull the outputs down at start-up} 1850 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1050 0 0 {name=M10 l=0.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1020 0 1 {name=l97 lab=outn}
 C {lab_pin.sym} 1780 1050 0 0 {name=l98 lab=cmn}
@@ -187,3 +187,11 @@ C {lab_pin.sym} 2550 280 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2700 250 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2700 220 0 1 {name=l115 lab=cms}
 C {lab_pin.sym} 2700 280 0 1 {name=l116 lab=vss}
+T {cmfb Miller caps, 0.1 pF each from cmn to the outputs: dominant pole of the cm loop} 2360 400 0 0 0.2 0.2 {}
+T {the differential currents cancel at cmn} 2360 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 500 0 0 {name=CMP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 470 0 1 {name=l117 lab=cmn}
+C {lab_pin.sym} 2400 530 0 1 {name=l118 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2550 500 0 0 {name=CMN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2550 470 0 1 {name=l119 lab=cmn}
+C {lab_pin.sym} 2550 530 0 1 {name=l120 lab=outn}

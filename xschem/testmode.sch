@@ -6,10 +6,10 @@ S {}
 E {}
 C {iopin.sym} -900 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -360 0 0 {name=p2 lab=vss}
-C {ipin.sym} -900 -320 0 0 {name=p3 lab=inp}
-C {ipin.sym} -900 -280 0 0 {name=p4 lab=inn}
-C {opin.sym} -900 -240 0 0 {name=p5 lab=ifinp}
-C {opin.sym} -900 -200 0 0 {name=p6 lab=ifinn}
+C {iopin.sym} -900 -320 0 0 {name=p3 lab=rinp}
+C {iopin.sym} -900 -280 0 0 {name=p4 lab=rinn}
+C {iopin.sym} -900 -240 0 0 {name=p5 lab=sump}
+C {iopin.sym} -900 -200 0 0 {name=p6 lab=sumn}
 C {ipin.sym} -900 -160 0 0 {name=p7 lab=lo_i}
 C {ipin.sym} -900 -120 0 0 {name=p8 lab=lo_q}
 C {ipin.sym} -900 -80 0 0 {name=p9 lab=tshort}
@@ -18,40 +18,40 @@ C {ipin.sym} -900 0 0 0 {name=p11 lab=tq}
 C {iopin.sym} -900 40 0 0 {name=p12 lab=vcm}
 C {iopin.sym} -900 80 0 0 {name=p13 lab=ib_injp}
 C {iopin.sym} -900 120 0 0 {name=p14 lab=ib_injn}
-T {series switches: 20u nmos, Ron 70 ohm at typ and 170 ohm at slow, trimmed out of Rin in ifgain} -500 -560 0 0 0.2 0.2 {}
+T {series switches at the summing nodes, where nothing swings: 20u nmos, Ron 69 ohm at typ, trimmed out of Rin in ifgain} -500 -560 0 0 0.2 0.2 {}
 T {nmos only, a pmos half would be off at 0.35 V} -500 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -440 0 0 {name=MSWP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 -470 0 1 {name=l1 lab=inp}
+C {lab_pin.sym} -480 -470 0 1 {name=l1 lab=rinp}
 C {lab_pin.sym} -520 -440 0 0 {name=l2 lab=son}
-C {lab_pin.sym} -480 -410 0 1 {name=l3 lab=ifinp}
+C {lab_pin.sym} -480 -410 0 1 {name=l3 lab=sump}
 C {lab_pin.sym} -480 -440 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -440 0 0 {name=MSWN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -470 0 1 {name=l5 lab=inn}
+C {lab_pin.sym} -280 -470 0 1 {name=l5 lab=rinn}
 C {lab_pin.sym} -320 -440 0 0 {name=l6 lab=son}
-C {lab_pin.sym} -280 -410 0 1 {name=l7 lab=ifinn}
+C {lab_pin.sym} -280 -410 0 1 {name=l7 lab=sumn}
 C {lab_pin.sym} -280 -440 0 1 {name=l8 lab=vss}
-T {commutator: the same 20u as the series switches, so the test source matches the 1k source and Ron} -100 -560 0 0 0.2 0.2 {}
+T {commutator at the summing nodes: the same 20u as the series switches, so the test path has their Ron} -100 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -440 0 0 {name=MCPP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -470 0 1 {name=l9 lab=tp}
+C {lab_pin.sym} -80 -470 0 1 {name=l9 lab=trp}
 C {lab_pin.sym} -120 -440 0 0 {name=l10 lab=st}
-C {lab_pin.sym} -80 -410 0 1 {name=l11 lab=ifinp}
+C {lab_pin.sym} -80 -410 0 1 {name=l11 lab=sump}
 C {lab_pin.sym} -80 -440 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -440 0 0 {name=MCNN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -470 0 1 {name=l13 lab=tn}
+C {lab_pin.sym} 120 -470 0 1 {name=l13 lab=trn}
 C {lab_pin.sym} 80 -440 0 0 {name=l14 lab=st}
-C {lab_pin.sym} 120 -410 0 1 {name=l15 lab=ifinn}
+C {lab_pin.sym} 120 -410 0 1 {name=l15 lab=sumn}
 C {lab_pin.sym} 120 -440 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -440 0 0 {name=MCPN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -470 0 1 {name=l17 lab=tp}
+C {lab_pin.sym} 320 -470 0 1 {name=l17 lab=trp}
 C {lab_pin.sym} 280 -440 0 0 {name=l18 lab=cr}
-C {lab_pin.sym} 320 -410 0 1 {name=l19 lab=ifinn}
+C {lab_pin.sym} 320 -410 0 1 {name=l19 lab=sumn}
 C {lab_pin.sym} 320 -440 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=MCNP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -470 0 1 {name=l21 lab=tn}
+C {lab_pin.sym} 520 -470 0 1 {name=l21 lab=trn}
 C {lab_pin.sym} 480 -440 0 0 {name=l22 lab=cr}
-C {lab_pin.sym} 520 -410 0 1 {name=l23 lab=ifinp}
+C {lab_pin.sym} 520 -410 0 1 {name=l23 lab=sump}
 C {lab_pin.sym} 520 -440 0 1 {name=l24 lab=vss}
-T {st closes tp to ifinp and tn to ifinn, cr crosses them} -100 -340 0 0 0.2 0.2 {}
+T {st closes trp to sump and trn to sumn, cr crosses them} -100 -340 0 0 0.2 0.2 {}
 T {reference: 10 uA copies of iref through 1k rppd either side of vcm, tp - tn = 20 mV} 700 -560 0 0 0.2 0.2 {}
 T {the 1k matches the 1k source of normal operation, so the chain gain is the same in test} 700 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -440 0 0 {name=RAP w=4e-6 l=15.14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -310,10 +310,33 @@ C {lab_pin.sym} 720 710 0 1 {name=l217 lab=cr}
 C {lab_pin.sym} 680 740 0 0 {name=l218 lab=crb}
 C {lab_pin.sym} 720 770 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 720 740 0 1 {name=l220 lab=vss}
-T {estimated wire loads: 10 fF on each IF input} 1100 520 0 0 0.2 0.2 {}
+T {estimated wire loads: 10 fF on each end of Rin} 1100 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 620 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 590 0 1 {name=l221 lab=ifinp}
+C {lab_pin.sym} 1100 590 0 1 {name=l221 lab=rinp}
 C {lab_pin.sym} 1100 650 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1250 620 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1250 590 0 1 {name=l223 lab=ifinn}
+C {lab_pin.sym} 1250 590 0 1 {name=l223 lab=rinn}
 C {lab_pin.sym} 1250 650 0 1 {name=l224 lab=vss}
+T {test path resistors: the same rppd as Rin in ifgain, so 1k + Rt + Ron matches the source path} 700 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RTP w=2e-6 l=68.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -270 0 1 {name=l225 lab=tp}
+C {lab_pin.sym} 700 -210 0 1 {name=l226 lab=trp}
+C {sg13g2_pr/rppd.sym} 900 -240 0 0 {name=RTN w=2e-6 l=68.77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -270 0 1 {name=l227 lab=tn}
+C {lab_pin.sym} 900 -210 0 1 {name=l228 lab=trn}
+T {pull-downs: 0.15u x 100u, 0.21 to 0.27 uA at vdd, so an open pin reads low} -500 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 600 0 0 {name=MPULLS l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 570 0 1 {name=l229 lab=tshort}
+C {lab_pin.sym} -520 600 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} -480 630 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} -480 600 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MPULLI l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 570 0 1 {name=l233 lab=tinj}
+C {lab_pin.sym} -320 600 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} -280 630 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} -280 600 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 600 0 0 {name=MPULLQ l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 570 0 1 {name=l237 lab=tq}
+C {lab_pin.sym} -120 600 0 0 {name=l238 lab=vdd}
+C {lab_pin.sym} -80 630 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} -80 600 0 1 {name=l240 lab=vss}

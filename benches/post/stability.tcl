@@ -15,5 +15,13 @@ foreach loop {dm cm} row {if_margin_deg if_cm_margin_deg} {
     }
     puts "$row = [format %.4g $worst]"
 }
+# IF common-mode loop gain at 1 kHz, lowest of the four gain codes
+set lowest Inf
+foreach code {00 01 10 11} {
+    set value [measure::dc_loop_gain [measure::read_table [file join $here loop_if_cm_$code.txt] 3]]
+    puts "if_cmfb_gain_code${code} = [format %.4g $value]"
+    set lowest [expr {min($lowest, $value)}]
+}
+puts "if_cmfb_gain = [format %.4g $lowest]"
 puts "lp_margin_deg = [format %.4g [margin $here loop_lp_dm.txt]]"
 puts "lp_cm_margin_deg = [format %.4g [margin $here loop_lp_cm.txt]]"
