@@ -1,57 +1,69 @@
 # Test mode
 
 Three static pins, tshort, tinj and tq, let a tester check the chain without
-an IF source. The testmode cell sits between the pins inp, inn and the input
-resistors of ifgain. In normal operation two series switches connect the pins
-to the IF amplifier. In every test state the pins are disconnected and the
-amplifier is driven from an internal source instead: vcm alone for an offset
-read, or a fixed 20 mV differential step, held static or commutated in the
-phase of lo_i or lo_q. The readings are taken at outp, outn with the usual
-gain code and iq.
+an IF source. The testmode cell sits at the summing nodes of ota_if, between
+the input resistors of ifgain and the amplifier. In normal operation two
+series switches connect the far end of each input resistor (rinp, rinn) to
+its summing node (sump, sumn). In every test state these switches open and
+the amplifier is driven from an internal source instead: vcm alone for an
+offset read, or a fixed 20 mV differential step, held static or commutated in
+the phase of lo_i or lo_q. The readings are taken at outp, outn with the
+usual gain code and iq.
 
 ## Circuit
 
 The series switches are 20 um NMOS devices, because PMOS halves would be off
-at the 0.35 V common mode. Their on-resistance is 69 Ω at typ, 170 Ω at slow
-and 49 Ω at fast. The 69 Ω is taken out of Rin in ifgain, so the ladder unit
-stays 1 kΩ of source plus 9.02 kΩ at typ. The switches are common to all four
-gain steps, so the step error and the phase spread do not see them.
+at the 0.35 V common mode. Both of their terminals stay within a few
+millivolts of the virtual ground, so their on-resistance does not move with
+the signal. It is 69 Ω at typ, 170 Ω at slow and 49 Ω at fast, and the 69 Ω
+is taken out of Rin in ifgain, so the ladder unit stays 1 kΩ of source plus
+9.02 kΩ at typ. The switches are common to all four gain steps, so the step
+error and the phase spread do not see them.
 
 The test source is a pair of 1 kΩ rppd resistors from vcm to the nodes tp and
 tn. While tinj is high, bias sources 10 uA into tp and sinks 10 uA from tn.
-Both currents are copies of iref from the same cascode mirrors as the
-amplifier bias, so tp and tn sit 10 mV above and below vcm and no net current
-is drawn from vcm. The Thevenin source is 20 mV differential behind 1 kΩ per
-side, the same impedance as the source of normal operation, so the chain's
-gain is the same in test. The reference depends on iref and on the rppd sheet
+Both currents are copies of iref, so tp and tn sit 10 mV above and below vcm
+and no net current is drawn from vcm. Each of tp and tn drives its own input
+resistor (RTP, RTN), of the same rppd size as Rin, into the commutator. The
+test path is therefore 20 mV differential behind 1 kΩ, Rin and one switch per
+side, the same as the source path of normal operation, so the chain's gain is
+the same in test. The reference depends on iref and on the rppd sheet
 resistance, and not on vdd.
 
 A commutator of four 20 um NMOS switches, the same size as the series
-switches, connects tp and tn to the amplifier inputs straight or crossed. The
-cell buffers lo_i and lo_q itself. A complex gate selects lo_i (tq = 0) or
-lo_q (tq = 1), and two gates with their own drivers make the straight and
-crossed commands, so the pins lo_i and lo_q each see one small gate. The
-select is enabled only while tinj is high, so nothing in the cell switches at
-the LO rate in normal operation or in the offset read.
+switches, connects the test resistors to the summing nodes straight or
+crossed. The cell buffers lo_i and lo_q itself. A complex gate selects lo_i
+(tq = 0) or lo_q (tq = 1), and two gates with their own drivers make the
+straight and crossed commands, so the pins lo_i and lo_q each see one small
+gate. The select is enabled only while tinj is high, so nothing in the cell
+switches at the LO rate in normal operation or in the offset read.
+
+Each test pin has a pull-down of its own beside its logic, a 0.15u × 100u
+NMOS with its gate at vdd, which draws 0.21 to 0.27 uA from a pin held high,
+so an open pin reads low. The gain pins g1, g0 (in gain_decoder) and iq (in
+lodrv) carry the same pull-down.
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | in | IF pins of noaquad |
-| ifinp, ifinn | out | inputs of ifgain |
+| rinp, rinn | inout | far ends of the input resistors of ifgain |
+| sump, sumn | inout | summing nodes of ota_if |
 | lo_i, lo_q | in | LO pins of noaquad |
-| tshort, tinj, tq | in | test pins, static |
+| tshort, tinj, tq | in | test pins, static, pulled low in the cell |
 | vcm | in | common mode from bias |
 | ib_injp, ib_injn | in | 10 uA sourced and sunk by bias, drawn only while tinj is high |
 
-noaquad's ports are `vdd vss inp inn lo_i lo_q iq g1 g0 tshort tinj tq iref
-outp outn vcm`. The test pins are driven like the gain pins, rail to rail.
+The cell is placed inside ifamp, whose ports are `vdd vss inp inn ifp ifn g1
+g0 vcm ib lo_i lo_q tshort tinj tq ib_injp ib_injn`. noaquad's ports are
+unchanged: `vdd vss inp inn lo_i lo_q iq g1 g0 tshort tinj tq iref outp outn
+vcm`. The test pins are driven like the gain pins, rail to rail, and the pin
+coding is unchanged.
 
 ## States
 
 | tshort | tinj | state | at the amplifier inputs |
 |---|---|---|---|
-| 0 | 0 | normal | inp, inn through the series switches |
-| 1 | 0 | offset read | vcm through 1 kΩ on each side |
+| 0 | 0 | normal | inp, inn through Rin and the series switches |
+| 1 | 0 | offset read | vcm through 1 kΩ and Rin on each side |
 | 1 | 1 | DC step | +20 mV differential (plus side higher) around vcm |
 | 0 | 1 | injection | +20 mV while the selected LO is high, −20 mV while it is low |
 

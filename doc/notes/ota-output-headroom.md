@@ -29,3 +29,9 @@ The IF output swings ±157 mV per side about a common mode of 0.345 V at fast, s
 | 3 | 72u/1.5u / 130u/1u / 13u/0.5u | not reached | not reached | the mirror across two lengths gave M5 half its current and the CMFB ran out of range (IF common mode 0.43 V) |
 
 A wider M9, M10 alone (52u/0.5u, MD2 4u) raised their margin to 46 mV but lowered the IF common mode by 3 mV and M5's margin to −12.7 mV. The ota_if keeps its sizes, because its 50 dB open-loop gain sets the gain-step and phase rows. The remaining ways out (a separate, higher common mode for the IF output, or a smaller IF swing) change the chain's level plan. The margins stay as above and the item is on the pending list as headroom_ota_if.
+
+## ota_if over mismatch
+
+With the high-gain common-mode feedback (doc/notes/ota_if-cmfb-loop-gain.md) the IF output common mode sits 4.3 mV above vcm at fast instead of 2.6 mV below it, and the nominal margins at fast became −1.3 mV for M5, M6 and 32.6 mV for M9, M10 (`make headroom`, doc/runs/headroom.log, schematic). The output stage itself was not resized.
+
+Mismatch moves each side by the amplifier's own output offset. Over 8 samples at fast (`signoff sim benches/records.toml headroom --corner fast --samples 8 -j 2 --schematic`, schematic) the lowest margin of M5 or M6 in each sample ran from −10.0 to +0.4 mV (M5 −10.0 to +9.0 mV, M6 −5.3 to +13.3 mV) and that of M9 or M10 from 26.3 to 37.3 mV (M9 26.3 to 43.5 mV, M10 31.7 to 48.0 mV). The item stays on the pending list with these figures.
