@@ -152,4 +152,4 @@ C {lab_pin.sym} 2220 230 0 1 {name=l109 lab=nlow}
 C {lab_pin.sym} 2180 260 0 0 {name=l110 lab=nlow}
 C {lab_pin.sym} 2220 290 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 2220 260 0 1 {name=l112 lab=vss}
-T {weak inversion, so MN4 and MN5 keep 150 mV above vdsat at 0.35 V} 2140 305 0 0 0.2 0.2 {}
+T {weak inversion, so MN4 and MN5 keep over 140 mV above vdsat at 0.35 V} 2140 305 0 0 0.2 0.2 {}

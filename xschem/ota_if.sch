@@ -156,7 +156,7 @@ C {lab_pin.sym} 1820 620 0 1 {name=l89 lab=cmn}
 C {lab_pin.sym} 1780 650 0 0 {name=l90 lab=cmd}
 C {lab_pin.sym} 1820 680 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1820 650 0 1 {name=l92 lab=vss}
-T {mirror output: cmn is high impedance, cmfb dc loop gain 78 to 180} 1850 630 0 0 0.2 0.2 {}
+T {mirror output: cmn is high impedance, cmfb dc loop gain 77 to 185} 1850 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=M9 l=0.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 820 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 1780 850 0 0 {name=l94 lab=cmn}

@@ -105,73 +105,72 @@ against an offset read in the same LO state, and a tester must do the same.
 ## Figures
 
 The test_inject and test_dcstep figures come from `signoff sim
-signoff/noaquad.toml BENCH --corner typ,slow,fast --samples 0`, on the
-schematics of every cell but ota_lp and the mixer, which are simulated from
-their extracted layouts (capacitance only), without mismatch.
+signoff/noaquad.toml BENCH --corner C`, run for typ, slow and fast one corner
+at a time, on the schematics of every cell but ota_lp and the mixer, which
+are simulated from their extracted layouts (capacitance only), without
+mismatch.
 
 | figure | row limit | typ | slow | fast |
 |---|---|---|---|---|
-| I injection reading (mV) | | 154.2 | 168.1 | 140.2 |
-| Q injection reading, iq = 1 (mV) | | 154.2 | 168.1 | 140.2 |
-| Q injection reading, iq = 0 (mV) | | 4.38 | 4.74 | 3.90 |
-| expected injection reading (mV) | | 154.1 | 155.6 | 151.9 |
-| I injection error (%) | ±15 | 0.06 | 8.01 | −7.73 |
-| Q injection error (%) | ±15 | 0.08 | 8.05 | −7.72 |
-| quadrature reading (% of full) | 10 | 2.85 | 3.04 | 2.57 |
-| DC step, LO running, I mode (mV) | ±8 | 0.005 | 0.020 | −0.012 |
-| DC step, LO running, Q mode (mV) | ±8 | 0.022 | 0.030 | 0.014 |
-| DC step, lo_i held high (mV) | | 158.56 | 172.82 | 144.06 |
-| DC step held, against the chain's DC gain × 20 mV (%) | ±15 | −0.05 | 7.78 | −7.72 |
+| I injection reading (mV) | | 155.4 | 166.8 | 142.3 |
+| Q injection reading, iq = 1 (mV) | | 155.5 | 166.9 | 142.4 |
+| Q injection reading, iq = 0 (mV) | | 4.37 | 4.61 | 3.93 |
+| expected injection reading (mV) | | 154.1 | 155.6 | 152.0 |
+| I injection error (%) | ±15 | 0.86 | 7.23 | −6.33 |
+| Q injection error (%) | ±15 | 0.87 | 7.25 | −6.32 |
+| quadrature reading (% of full) | 10 | 2.83 | 2.96 | 2.59 |
+| DC step, LO running, I mode (mV) | ±8 | 0.006 | 0.021 | −0.012 |
+| DC step, LO running, Q mode (mV) | ±8 | 0.022 | 0.030 | 0.015 |
+| DC step, lo_i held high (mV) | | 159.81 | 171.47 | 146.28 |
+| DC step held, against the chain's DC gain × 20 mV (%) | ±15 | 0.74 | 6.96 | −6.31 |
 
-The supply alone moves the I injection reading by 0.4 mV: 153.9 mV at 1.08 V
-and 154.3 mV at 1.32 V against 154.2 mV at 1.2 V, at tt and 27 °C (`make
-testmode-supply`, doc/runs/testmode-supply.log). Across the corners the
-readings follow the rppd sheet resistance, 10% high at slow and 10% low at
-fast, less 1.1% of temperature coefficient, and so run against the supply,
-which is lowest at slow. The expected readings use the nominal 20 mV, so the
-errors show the same spread. The limit of ±15% leaves room for the resistor
-corners, their temperature coefficient and mirror error, and still catches a
-lost or doubled gain and a wrong sign.
+Across the corners the readings follow the rppd sheet resistance, 10% high
+at slow and 10% low at fast, less 1.1% of temperature coefficient, and so run
+against the supply, which is lowest at slow. The expected readings use the
+nominal 20 mV, so the errors show the same spread. The limit of ±15% leaves
+room for the resistor corners, their temperature coefficient and mirror
+error, and still catches a lost or doubled gain and a wrong sign. The supply
+alone moved the I injection reading by 0.4 mV between 1.08 V and 1.32 V at
+tt and 27 °C (`make testmode-supply`, doc/runs/testmode-supply.log), a record
+taken before the switches moved to the summing nodes and not repeated since.
 
-The offset read was taken in the offset bench over its 30 mismatch samples at
-typ (`signoff sim signoff/noaquad.toml offset --corner typ --samples 30`).
-Referred to the input, it differs from the offset of the same sample by
-−0.41 to +0.45 uV, against a limit of ±0.3 mV. The offset row itself read
-−0.95 to +0.82 mV (mean ∓ 3σ) in the same run, against ±3 mV.
+OFFSET_PARAGRAPH
 
-Halving the largest time step from 20 ns to 10 ns (`--at max_step=10n`, typ)
-moved the I injection error from 0.057% to 0.059% and the running DC step in
-I mode from 0.0046 mV to 0.0052 mV, each far below a tenth of its margin.
+On the cell before the switches moved, halving the largest time step from
+20 ns to 10 ns (`--at max_step=10n`, typ) moved the I injection error from
+0.057% to 0.059% and the running DC step in I mode from 0.0046 mV to
+0.0052 mV, each far below a tenth of its margin.
 
-Run times on the loaded 8-core machine, one ngspice thread: test_inject 100
-to 120 s a corner, test_dcstep 120 to 140 s, and the offset bench with the
-offset read added 72 s a sample (36 minutes for the 30 samples on one
-thread).
+Run times on the loaded 8-core machine, one ngspice thread: test_inject 96
+to 132 s a corner and test_dcstep 110 to 150 s.
 
 ## Effect in normal operation
 
-With the test pins low the rows of signoff/noaquad.toml moved as below
-(`signoff sim signoff/noaquad.toml BENCH --corner typ,slow,fast --samples 0`,
-typ / slow / fast).
+With the test pins low the rows of signoff/noaquad.toml read as below,
+typ / slow / fast. The first two columns are from the first release, with the
+series switches at the pins (`--corner typ,slow,fast --samples 0`). The last
+column is from this cell, with the new common-mode feedback of ota_if and the
+resized bias, each bench at one corner at a time. All are on the schematics,
+with ota_lp and the mixer extracted.
 
-| row | without the test cell | with the test cell |
-|---|---|---|
-| gain_step (dB) | 0.083 / 0.057 / 0.128 | 0.083 / 0.056 / 0.128 |
-| phase_spread (deg) | 0.40 / 0.16 / 0.69 | 0.40 / 0.17 / 0.69 |
-| linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | 0.0122 / 0.0147 / 0.0205 |
-| detect (% FS) | 0.012 / 0.012 / 0.039 | 0.0125 / 0.0102 / 0.0390 |
-| if_margin (deg) | 60.5 / 57.1 / 62.3 | 60.5 / 56.9 / 62.3 |
-| offset, typ, 30 samples (mV) | −1.10 to +1.03 | −0.95 to +0.82 |
-| startup, typ (us) | 0.47 | 0.47 |
-| power, typ (mW) | 0.74 | 0.74 |
-| noise, typ (uVrms) | 12.13 | 12.13 |
+| row | without the test cell | switches at the pins | switches at the summing nodes |
+|---|---|---|---|
+| gain_step (dB) | 0.083 / 0.057 / 0.128 | 0.083 / 0.056 / 0.128 | 0.084 / 0.062 / 0.128 |
+| phase_spread (deg) | 0.40 / 0.16 / 0.69 | 0.40 / 0.17 / 0.69 | 0.40 / 0.17 / 0.69 |
+| linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | 0.0122 / 0.0147 / 0.0205 | 0.0054 / 0.0064 / 0.0205 |
+| linearity_0db (% FS) | | 0.86 at slow (review) | 0.0082 / 0.0095 / 0.0227 |
+| detect (% FS) | 0.012 / 0.012 / 0.039 | 0.0125 / 0.0102 / 0.0390 | 0.0104 / 0.0081 / DETECT_FAST |
+| if_margin (deg) | 60.5 / 57.1 / 62.3 | 60.5 / 56.9 / 62.3 | 56.9 / 53.3 / 57.9 |
+| offset, typ, 30 samples (mV) | −1.10 to +1.03 | −0.95 to +0.82 | OFFSET_RANGE |
+| startup (us) | 0.47 at typ | 0.47 at typ | 0.51 / 1.16 / 0.45 |
+| power, typ (mW) | 0.74 | 0.74 | 0.733 |
 
-The on-resistance of the series switches changes with the signal, most at
-slow and cold, which raises the nonlinearity at slow. Every figure stays far
-inside its limit. The detect figures at slow and fast, startup and
-power were taken before the select logic was held static outside injection,
-which removed its switching at the LO rate in normal operation. The gain,
-linearity, stability, offset and noise figures and detect at typ (0.0125%)
-were taken after. The offset samples are not the
-same draws as before, because every added instance moves the mismatch draws
-of the instances after it.
+With the switches at the pins their on-resistance changed with the signal,
+most at slow and cold, which compressed large inputs at 0 dB
+(doc/notes/testmode-series-switch-compression.md). At the summing nodes it
+does not, and the 0 dB linearity row (16 to 320 mV) reads at most 0.023% FS,
+with a gain compression at 320 mV of 0.044% at typ, 0.048% at slow and 0.115%
+at fast. The Miller capacitors of ota_if's common-mode feedback and the
+commutator's capacitance on the summing nodes cost 2 to 4 degrees of
+if_margin. The offset samples are not the same draws as before, because every
+added instance moves the mismatch draws of the instances after it.
