@@ -134,7 +134,11 @@ alone moved the I injection reading by 0.4 mV between 1.08 V and 1.32 V at
 tt and 27 °C (`make testmode-supply`, doc/runs/testmode-supply.log), a record
 taken before the switches moved to the summing nodes and not repeated since.
 
-OFFSET_PARAGRAPH
+The offset read was taken in the offset bench over its 30 mismatch samples at
+typ (`signoff sim signoff/noaquad.toml offset --corner typ --samples 30 -j
+2`). Referred to the input, it differs from the offset of the same sample by
+−0.30 to +0.43 uV, against a limit of ±0.3 mV. The offset row itself read
+−0.91 to +0.98 mV (mean ∓ 3σ) in the same run, against ±3 mV.
 
 On the cell before the switches moved, halving the largest time step from
 20 ns to 10 ns (`--at max_step=10n`, typ) moved the I injection error from
@@ -142,7 +146,8 @@ On the cell before the switches moved, halving the largest time step from
 0.0052 mV, each far below a tenth of its margin.
 
 Run times on the loaded 8-core machine, one ngspice thread: test_inject 96
-to 132 s a corner and test_dcstep 110 to 150 s.
+to 132 s a corner, test_dcstep 110 to 150 s, and the offset bench with the
+offset read about 85 s a sample (1274 s for the 30 samples on two threads).
 
 ## Effect in normal operation
 
@@ -158,10 +163,10 @@ with ota_lp and the mixer extracted.
 | gain_step (dB) | 0.083 / 0.057 / 0.128 | 0.083 / 0.056 / 0.128 | 0.084 / 0.062 / 0.128 |
 | phase_spread (deg) | 0.40 / 0.16 / 0.69 | 0.40 / 0.17 / 0.69 | 0.40 / 0.17 / 0.69 |
 | linearity (% FS) | 0.0074 / 0.0084 / 0.0217 | 0.0122 / 0.0147 / 0.0205 | 0.0054 / 0.0064 / 0.0205 |
-| linearity_0db (% FS) | | 0.86 at slow (review) | 0.0082 / 0.0095 / 0.0227 |
-| detect (% FS) | 0.012 / 0.012 / 0.039 | 0.0125 / 0.0102 / 0.0390 | 0.0104 / 0.0081 / DETECT_FAST |
+| linearity_0db (% FS) | | 0.91 at slow (00eed4e) | 0.0082 / 0.0095 / 0.0227 |
+| detect (% FS) | 0.012 / 0.012 / 0.039 | 0.0125 / 0.0102 / 0.0390 | 0.0104 / 0.0081 / 0.0322 |
 | if_margin (deg) | 60.5 / 57.1 / 62.3 | 60.5 / 56.9 / 62.3 | 56.9 / 53.3 / 57.9 |
-| offset, typ, 30 samples (mV) | −1.10 to +1.03 | −0.95 to +0.82 | OFFSET_RANGE |
+| offset, typ, 30 samples (mV) | −1.10 to +1.03 | −0.95 to +0.82 | −0.91 to +0.98 |
 | startup (us) | 0.47 at typ | 0.47 at typ | 0.51 / 1.16 / 0.45 |
 | power, typ (mW) | 0.74 | 0.74 | 0.733 |
 
