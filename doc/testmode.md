@@ -39,7 +39,8 @@ gate. The select is enabled only while tinj is high, so nothing in the cell
 switches at the LO rate in normal operation or in the offset read.
 
 Each test pin has a pull-down of its own beside its logic, a 0.15u × 100u
-NMOS with its gate at vdd, which draws 0.21 to 0.27 uA from a pin held high,
+NMOS with its gate at vdd, which draws 0.21 to 0.27 uA from a pin held high
+at the three corners (a device-level deck, not kept),
 so an open pin reads low. The gain pins g1, g0 (in gain_decoder) and iq (in
 lodrv) carry the same pull-down.
 
