@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DATASHEET_RUN ?= build/signoff
 DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
 
-.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply clean
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply interface clean
 .PHONY: sequencer sequencer-check sequencer-reset flow
 .DELETE_ON_ERROR:
 
@@ -102,6 +102,17 @@ crossed: netlist layout
 	@signoff sim benches/crossed.toml gain linearity detect startup stability injection block_offset \
 	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
 	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
+
+# the datasheet's interface figures at every corner, with power (gated at typ
+# alone) and vcm at three temperatures at each process corner
+INTERFACE_RUN := build/interface
+interface: netlist layout
+	@mkdir -p $(RECORDS)
+	@{ signoff sim benches/records.toml interface_modes interface_dc power \
+	    --corner typ,slow,fast --samples 0 -j 2 --out $(INTERFACE_RUN)/benches && \
+	  signoff sim benches/records.toml interface_temp \
+	    --corner typ,slow,fast --at temp=-40,27,85 --samples 0 -j 2 --out $(INTERFACE_RUN)/temp; } \
+	  > $(RECORDS)/interface.log 2>&1; status=$$?; cat $(RECORDS)/interface.log; exit $$status
 
 # test-mode injection at typ with the supply alone at its two extremes
 testmode-supply: netlist layout

@@ -650,3 +650,70 @@ proc measure::injection {harmonics fundamental readings gain_lp out_zero amplitu
         quad_pct [expr {100.0 * abs($vout_10) / $scale}] \
         quad_error_pct [expr {100.0 * ($vout_10 - $quadrature) / $scale}]]
 }
+
+# Rows are {window_end average}, one LO period a window. The value before is
+# the last window that ends by the change; the count is of windows after it
+# up to the last one outside tol times |reference|. The record must end
+# with two windows inside, or it cannot show that the average has settled.
+proc measure::cycle_settling {rows change reference tol} {
+    if {$tol <= 0.0} {
+        error "measure: tolerance must be positive"
+    }
+    if {$reference == 0.0} {
+        error "measure: a zero reference gives no relative band"
+    }
+    set band [expr {$tol * abs($reference)}]
+    set before ""
+    set after {}
+    set previous ""
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "measure: a window is {end average}, not {$row}"
+        }
+        lassign $row end average
+        if {$previous ne "" && $end <= $previous} {
+            error "measure: window ends do not rise at $end"
+        }
+        set previous $end
+        if {$end <= $change} {
+            set before $average
+        } else {
+            lappend after $average
+        }
+    }
+    if {$before eq ""} {
+        error "measure: no window ends before the change at $change"
+    }
+    if {[llength $after] < 2} {
+        error "measure: fewer than two windows after the change at $change"
+    }
+    set cycles 0
+    set index 0
+    foreach average $after {
+        incr index
+        if {abs($average - $reference) > $band} {
+            set cycles $index
+        }
+    }
+    if {$cycles > [llength $after] - 2} {
+        error "measure: the average is not settled within the record ($cycles of [llength $after] windows outside the band)"
+    }
+    return [dict create before $before cycles $cycles after $after]
+}
+
+# Time for a first-order lowpass with time constant tau to come within tol
+# of its new input after the input steps from before to after, counted from
+# the step plus a delay (the cycles the mixer average takes).
+proc measure::pins_settle {before after tau tol delay} {
+    if {$tau <= 0.0 || $tol <= 0.0} {
+        error "measure: time constant and tolerance must be positive"
+    }
+    if {$after == 0.0} {
+        error "measure: a zero final value gives no relative band"
+    }
+    set ratio [expr {abs($after - $before) / ($tol * abs($after))}]
+    if {$ratio <= 1.0} {
+        return $delay
+    }
+    return [expr {$delay + $tau * log($ratio)}]
+}
