@@ -103,15 +103,14 @@ crossed: netlist layout
 	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
 	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
 
-# the datasheet's interface figures at every corner, with power (gated at typ
-# alone) and vcm at three temperatures at each process corner
+# the datasheet's interface figures at every corner, with power, which is
+# gated at typ alone; interface_reference loops over three temperatures itself.
+# About 160 CPU-seconds a corner, 8 CPU-minutes in all.
 INTERFACE_RUN := build/interface
 interface: netlist layout
 	@mkdir -p $(RECORDS)
-	@{ signoff sim benches/records.toml interface_modes interface_dc power \
-	    --corner typ,slow,fast --samples 0 -j 2 --out $(INTERFACE_RUN)/benches && \
-	  signoff sim benches/records.toml interface_temp \
-	    --corner typ,slow,fast --at temp=-40,27,85 --samples 0 -j 2 --out $(INTERFACE_RUN)/temp; } \
+	@signoff sim benches/records.toml interface_modes interface_dc interface_abnormal interface_reference power \
+	  --corner typ,slow,fast --samples 0 -j 2 --out $(INTERFACE_RUN) \
 	  > $(RECORDS)/interface.log 2>&1; status=$$?; cat $(RECORDS)/interface.log; exit $$status
 
 # test-mode injection at typ with the supply alone at its two extremes

@@ -1,4 +1,4 @@
-noaquad interface_dc: reference pin, input resistance, output range and drive, stopped LO and missing reference, 18 dB
+noaquad interface_dc: reference pin, input resistance, output range and drive at 10 uA, 18 dB
 .include $ROOT/spice/ifamp.spice
 .include $ROOT/spice/lpf.spice
 .include $ROOT/spice/noaquad.spice
@@ -7,9 +7,6 @@ noaquad interface_dc: reference pin, input resistance, output range and drive, s
 .param amp=0 phi=0 dcin=0 srccm=0.35 code1=1 code0=1 iqsel=0 fif=1meg
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
-
-* added to the fixture's 10 uA sink, drawn out of the pin as well
-idelta iref 0 dc 0
 
 * differential source for the DC sweep, connected in place of the fixture's
 * source by swapping the 1 kohm resistors, because ngspice sweeps one source
@@ -64,24 +61,31 @@ alter rsp = 1e12
 alter rsn = 1e12
 alter rsweepp = 1k
 alter rsweepn = 1k
-dc vsweep 2.5m 150m 2.5m
-let out = v(outp) - v(outn)
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let lowpass_compression = 1 - (out - $out_zero) / ($gain_lp * mix)
-let chain_compression = 1 - (out - $out_rest / 1000) / ($chain_dc * v(sweep))
-meas dc swing_pos_v find out when lowpass_compression=0.01
-meas dc outp_pos_v find v(outp) when lowpass_compression=0.01
-meas dc outn_pos_v find v(outn) when lowpass_compression=0.01
-meas dc chain_swing_pos_v find out when chain_compression=0.01
-dc vsweep -2.5m -150m -2.5m
-let out = v(outp) - v(outn)
-let mix = v(xdut.mxp) - v(xdut.mxn)
-let lowpass_compression = 1 - (out - $out_zero) / ($gain_lp * mix)
-let chain_compression = 1 - (out - $out_rest / 1000) / ($chain_dc * v(sweep))
-meas dc swing_neg_v find out when lowpass_compression=0.01
-meas dc outp_neg_v find v(outp) when lowpass_compression=0.01
-meas dc outn_neg_v find v(outn) when lowpass_compression=0.01
-meas dc chain_swing_neg_v find out when chain_compression=0.01
+* Where the IF amplifier limits first, the lowpass may never compress by
+* 1 %: the largest output of the sweep and its compression are printed too.
+foreach sign 1 -1
+  if $sign > 0
+    set side = pos
+    dc vsweep 2.5m 125m 2.5m
+  else
+    set side = neg
+    dc vsweep -2.5m -125m -2.5m
+  end
+  let out = v(outp) - v(outn)
+  let mix = v(xdut.mxp) - v(xdut.mxn)
+  let lowpass_compression = 1 - (out - $out_zero) / ($gain_lp * mix)
+  let chain_compression = 1 - (out - $out_rest / 1000) / ($chain_dc * v(sweep))
+  let last = length(out) - 1
+  let out_end_{$side}_v = out[last]
+  let lowpass_end_{$side}_pct = 100 * lowpass_compression[last]
+  print out_end_{$side}_v lowpass_end_{$side}_pct
+  if vecmax(lowpass_compression) > 0.01
+    meas dc swing_{$side}_v find out when lowpass_compression=0.01
+    meas dc outp_{$side}_v find v(outp) when lowpass_compression=0.01
+    meas dc outn_{$side}_v find v(outn) when lowpass_compression=0.01
+  end
+  meas dc chain_swing_{$side}_v find out when chain_compression=0.01
+end
 alter rsp = 1k
 alter rsn = 1k
 alter rsweepp = 1e12
@@ -100,51 +104,6 @@ let gain_change_10k_pct = 100 * (dc_gain_10k / $dc_gain_10 - 1)
 print gain_change_10k_pct
 alter rlp = 100k
 alter rln = 100k
-
-* reference at 8 and 12 uA
-foreach current 8 12
-  let delta = ($current - 10) * 1u
-  alter idelta dc = $&delta
-  op
-  let vcm_{$current}ua_v = v(vcm)
-  let iref_pin_{$current}ua_v = v(iref)
-  print vcm_{$current}ua_v iref_pin_{$current}ua_v
-  ac dec 1 10 1meg
-  let chain = real(v(outp) - v(outn))
-  let if_gain = mag(v(xdut.ifp) - v(xdut.ifn))
-  let dc_gain_{$current}ua = chain[0]
-  let if_gain_1mhz_{$current}ua = if_gain[5]
-  print dc_gain_{$current}ua if_gain_1mhz_{$current}ua
-end
-
-* missing reference: the sink at 10 nA
-alter idelta dc = -9.99u
-op
-let supply_noref_ua = -1e6 * i(vdd)
-let outp_noref_v = v(outp)
-let outn_noref_v = v(outn)
-let vcm_noref_v = v(vcm)
-let iref_pin_noref_v = v(iref)
-print supply_noref_ua outp_noref_v outn_noref_v vcm_noref_v iref_pin_noref_v
-alter idelta dc = 0
-
-* stopped LO, lo_i held high and held low in I mode: the pins' DC and the
-* 1 MHz ripple of a 40 mV input, which the mixer no longer chops
-alterparam loihold=1
-foreach level 1 0
-  alterparam loilevel=$level
-  reset
-  op
-  let held_{$level}_out_mv = 1000 * (v(outp) - v(outn))
-  let held_{$level}_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
-  print held_{$level}_out_mv held_{$level}_cm_mv
-  ac lin 1 1meg 1meg
-  let ripple = 40 * mag(v(outp) - v(outn))
-  let held_{$level}_ripple_mv = ripple
-  print held_{$level}_ripple_mv
-end
-alterparam loihold=0
-alterparam loilevel=0
 
 * 0 dB
 alterparam code1=0

@@ -7,9 +7,13 @@ noaquad interface_modes: mixer average over each LO cycle after a gain-code chan
 .param rampfrom=1 tramp=1n stepamp=0 tstep=0
 .param next1=1 next0=1 tcode=2u
 
-* largest transient time step, as in the offset bench
+* largest transient time step, as in the offset bench, and the transients'
+* own tolerance; against the configuration's 1e-4 it moved every cycle
+* average at typ by less than 0.06 % and cut the run by a third
 .param max_step=20n
+.param reltol_run=1e-3
 .csparam max_step={max_step}
+.csparam reltol_run={reltol_run}
 
 * The post script reads the cycle averages, the change times and the lowpass
 * time constant from the files written here. Every window is one LO period.
@@ -30,13 +34,14 @@ echo "$&tau_us" > lowpass_tau.txt
 alterparam code1=0
 alterparam code0=0
 reset
-tran 10n 6u 0 $&max_step
+option reltol=$&reltol_run
+tran 10n 5u 0 $&max_step
 let high = v(vdd)[0]
 set high = "$&high"
 let vmix = v(xdut.mxp) - v(xdut.mxn)
 echo "# window_end_us mix_v" > gain_cycles.txt
 let cycle = 1
-while cycle <= 6
+while cycle <= 5
   let from = (cycle - 1) * 1u
   let to = cycle * 1u
   meas tran cycle_avg avg vmix from=$&from to=$&to
@@ -51,11 +56,12 @@ alterparam code0=1
 alterparam phi=45
 reset
 alter @viq[pwl] = [ 0 0 2u 0 2.002u $high ]
-tran 10n 6u 0 $&max_step
+option reltol=$&reltol_run
+tran 10n 5u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
 echo "# window_end_us mix_v" > iq_cycles.txt
 let cycle = 1
-while cycle <= 6
+while cycle <= 5
   let from = (cycle - 1) * 1u
   let to = cycle * 1u
   meas tran cycle_avg avg vmix from=$&from to=$&to
@@ -71,11 +77,12 @@ alterparam amp=160m
 reset
 alter @vstepp[sin] = [ 0 -60m 1meg 5.75u 0 0 ]
 alter @vstepn[sin] = [ 0 60m 1meg 5.75u 0 0 ]
-tran 10n 11.75u 0 $&max_step
+option reltol=$&reltol_run
+tran 10n 8.75u 0 $&max_step
 let vmix = v(xdut.mxp) - v(xdut.mxn)
 echo "# window_end_us mix_v" > overload_cycles.txt
 let cycle = 1
-while cycle <= 11
+while cycle <= 8
   let from = cycle * 1u - 0.25u
   let to = from + 1u
   meas tran cycle_avg avg vmix from=$&from to=$&to

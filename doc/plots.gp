@@ -12,7 +12,7 @@ corners = "typ slow fast"
 
 # IF amplifier gain and phase for the four codes
 set output out.'/gain.png'
-set multiplot layout 2,1
+set multiplot layout 2,1 title 'IF amplifier, typ'
 set logscale x
 set format x "%.0s%c"
 set xlabel ""
@@ -28,7 +28,7 @@ unset multiplot
 # differential loop gains at typ
 set output out.'/loops.png'
 set xrange [10:1e9]
-set multiplot layout 2,1
+set multiplot layout 2,1 title 'loop gains, typ'
 set xlabel ""
 set ylabel "|T| (dB)"
 set key bottom left

@@ -24,7 +24,7 @@ cap_cmim). The lowpass amplifier and the mixer quad are drawn.
 ## Block diagram
 
 ```
- iref ---> [bias] ---> bias currents to ota_if and ota_lp; vcm
+ iref ---- [bias] ---> bias currents to ota_if and ota_lp; vcm
 
             testmode      ifamp                                  lpf
           +----------+  +-------------------+  ifp  +-------+  mxp  +---------------------+
@@ -45,19 +45,118 @@ cap_cmim). The lowpass amplifier and the mixer quad are drawn.
 | lpf | R1 (rhigh, split in halves with 0.37 pF across the midpoints), R2 and C (cap_cmim), and ota_lp, the same OTA topology sized for offset, noise and the 5 pF load |
 | bias | cascode mirror tree from the 10 uA reference, and vcm |
 
-## Ports
+## Interface
 
-| port | direction | function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | in | IF, 1 MHz, full scale 40 mV peak differential at 18 dB, common mode vcm ± 30 mV |
-| lo_i, lo_q | in | 1 MHz square waves, rail to rail; lo_q leads lo_i by a quarter period |
-| iq | in | 0 selects lo_i (I mode), 1 selects lo_q (Q mode) |
-| g1, g0 | in | gain code: 00, 01, 10, 11 for 0, 6, 12, 18 dB |
-| tshort, tinj, tq | in | test mode (see below); all low in normal operation |
-| iref | in | 10 uA sunk from the chip's reference |
-| outp, outn | out | DC output around vcm |
-| vcm | out | 0.35 V common-mode reference for the IF source; no load current |
+| pin | direction | level | load or source | driven by |
+|---|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | 0.65 to 0.84 mW at full scale | the supply |
+| inp, inn | in | 1 MHz IF, full scale 40 mV peak differential at 18 dB, common mode vcm ± 30 mV | about 9 kΩ each to a virtual ground (table below) | the IF source, 1 kΩ per side |
+| lo_i, lo_q | in | 1 MHz square waves, rail to rail; lo_q leads lo_i by a quarter period | CMOS gates of lodrv and testmode | the LO generator, through 100 Ω |
+| iq | in | static CMOS level; 0 selects lo_i (I mode), 1 selects lo_q (Q mode) | CMOS gate | the system's controller |
+| g1, g0 | in | static CMOS levels; 00, 01, 10, 11 for 0, 6, 12, 18 dB | CMOS gates of gain_decoder | the system's controller |
+| tshort, tinj, tq | in | static CMOS levels; all low in normal operation (see Test mode) | CMOS gates of testmode | the tester, through the sequencer |
+| iref | reference current, out of the pin | 10 uA, tested from 8 to 12 uA; the pin sits between 0.22 and 0.71 V (table below) | the bias cell's PMOS mirror input and its rppd, from vdd | an external current sink from the pin to vss |
+| outp, outn | out | DC output around vcm | 100 kΩ and 5 pF to ground on each, as characterised | ota_lp |
+| vcm | out | 0.35 V common-mode reference for the IF source | no load current | a source follower in the bias cell |
+
+The control pins are meant to be driven to vss or vdd at all times. The
+reference current is drawn out of iref by a sink outside the chip, and the
+bias cell copies it to both OTAs, to vcm and to the test mode. The sink must
+therefore hold its current with the pin as low as 0.22 V.
+
+The figures of this section and of Mode changes and abnormal inputs come
+from `make interface`, whose log is doc/runs/interface.log. ota_lp and the mixer are simulated from
+their extracted layouts and every other cell from its schematic, as in the
+electrical characteristics below. Corners are typ (tt, 1.20 V, 27 °C), slow
+(ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 85 °C). Each figure is at 18 dB
+in I mode with the bench's loads (1 kΩ source, 100 kΩ and 5 pF on each
+output) unless a row says otherwise. Operating points and .ac runs are taken
+with the LO static (lo_i low), where the mixer's crossed pair passes DC.
+
+### Reference pin
+
+| iref (operating points) | typ | slow | fast | unit |
+|---|---|---|---|---|
+| pin voltage at 8 uA | 0.514 | 0.330 | 0.712 | V |
+| pin voltage at 10 uA | 0.458 | 0.274 | 0.655 | V |
+| pin voltage at 12 uA | 0.403 | 0.220 | 0.602 | V |
+| vcm at 8 uA | 0.296 | 0.293 | 0.297 | V |
+| vcm at 10 uA | 0.349 | 0.350 | 0.347 | V |
+| vcm at 12 uA | 0.402 | 0.402 | 0.397 | V |
+| chain DC gain at 8 uA | −7.918 | −7.998 | −7.785 | V/V |
+| chain DC gain at 10 uA | −7.932 | −8.017 | −7.806 | V/V |
+| chain DC gain at 12 uA | −7.942 | −8.034 | −7.820 | V/V |
+| IF gain at 1 MHz, 8 uA | 7.980 | 8.048 | 7.866 | V/V |
+| IF gain at 1 MHz, 10 uA | 7.989 | 8.066 | 7.879 | V/V |
+| IF gain at 1 MHz, 12 uA | 7.997 | 8.081 | 7.888 | V/V |
+
+The gains move by less than 0.5 % over the tested range, because they are
+ratios of resistors. vcm is set by a copy of iref through an rppd resistor
+and moves about 26 mV per uA, so the IF source's common mode must follow
+vcm.
+
+### Inputs
+
+| input resistance at 1 MHz (.ac, v over i at the pin) | typ | slow | fast | unit |
+|---|---|---|---|---|
+| inp, inn at 18 dB | 9.09 | 9.98 | 8.29 | kΩ |
+| inp, inn at 0 dB | 9.01 | 9.90 | 8.20 | kΩ |
+
+The input resistance is the series switch of the test mode and the rppd
+input resistor to ota_if's virtual ground. It sets every gain with the
+source resistance, so a source other than 1 kΩ per side changes the gain
+by the ratio (1 kΩ + R_in) / (R_source + R_in), and the input resistance
+follows the rppd sheet resistance over the corners.
+
+### Outputs
+
+| output (operating points and DC sweep, LO static) | typ | slow | fast | unit |
+|---|---|---|---|---|
+| output common mode less vcm, 100 kΩ loads | +3.1 | +16.3 | −8.7 | mV |
+| output common mode less vcm, 10 kΩ loads | −155 | −127 | −172 | mV |
+| DC gain change with 10 kΩ in place of 100 kΩ loads | −1.01 | −0.70 | −1.61 | % |
+| differential output at 1 % compression of the lowpass | ±0.78 | > ±0.81 | ±0.71 | V |
+| pins at that point (low, high) | 0.04, 0.82 | | 0.06, 0.76 | V |
+| differential output at 1 % compression of the chain | ±0.59 | ±0.64 | ±0.50 | V |
+| lowpass time constant (.ac, pins over the mixer outputs) | 16.0 | 25.6 | 9.45 | us |
+
+Full scale is about ±204 mV at the pins. The lowpass stays within 1 % to
+at least ±0.71 V, three and a half times full scale, and at slow up to the
+largest output of the sweep (0.81 V, 0.93 %). With the LO static the
+chain's DC transfer compresses by 1 % earlier, at 0.50 to 0.64 V, in
+ota_if. With the LO running, ota_if carries the peak of the IF, π/2 times
+the DC output that it gives, so in operation the IF amplifier limits
+first. A fourfold overload reads 3.2 to 3.3 times full scale (see Mode
+changes and abnormal inputs). The output common mode is held by a weak common-mode loop, so a resistive load
+to ground pulls it down by about 5 mV per uA of load current. The outputs
+should drive a high-impedance input, such as an ADC's buffer, or loads of
+100 kΩ or more.
+
+### Common-mode reference
+
+| vcm (operating points) | −40 °C | 27 °C | 85 °C | unit |
+|---|---|---|---|---|
+| tt, 1.20 V, typical resistors and capacitors | 0.329 | 0.349 | 0.369 | V |
+| ss, 1.08 V, worst-case resistors and capacitors | 0.350 | 0.369 | 0.389 | V |
+| ff, 1.32 V, best-case resistors and capacitors | 0.307 | 0.327 | 0.347 | V |
+
+| output common mode less vcm, 100 kΩ loads | −40 °C | 27 °C | 85 °C | unit |
+|---|---|---|---|---|
+| tt, 1.20 V | +11.7 | +3.1 | −6.4 | mV |
+| ss, 1.08 V | +16.3 | +8.1 | −1.3 | mV |
+| ff, 1.32 V | +9.8 | +1.0 | −8.7 | mV |
+
+vcm rises about 0.32 mV/°C. Over process, supply and temperature it spans
+0.307 to 0.389 V, and the output common mode stays within 17 mV of it.
+
+### Supply
+
+| supply power at full scale (power bench, 2 us transient, LO running) | typ | slow | fast | unit |
+|---|---|---|---|---|
+| power, reference current included | 0.740 | 0.647 | 0.836 | mW |
+
+The power row of the electrical characteristics is gated at typ alone; the
+slow and fast figures are recorded by `make interface`.
 
 ## Operating conditions
 
@@ -65,7 +164,7 @@ cap_cmim). The lowpass amplifier and the mixer quad are drawn.
 |---|---|
 | supply | 1.08 to 1.32 V |
 | temperature | −40 to 85 °C |
-| reference current | 10 uA into iref |
+| reference current | 10 uA drawn out of iref by an external sink, 8 to 12 uA tested |
 | IF source | 1 kΩ per side, common mode 0.35 V |
 | LO | 1 MHz, rail to rail, 2 ns edges, through 100 Ω |
 | output load | 100 kΩ and 5 pF on each output |
@@ -126,23 +225,136 @@ estimate from .noise with the LO static, because ngspice has no periodic
 noise analysis. The IF amplifier's baseband share is taken out and its
 density at the LO's odd harmonics is folded back in.
 
-![gain and phase of the IF amplifier](images/gain.png)
+![gain and phase of the IF amplifier at typ](images/gain.png)
 
-![loop gains](images/loops.png)
+Gain and phase of the IF amplifier at each code, typ.
 
-![noise density](images/noise.png)
+![loop gains at typ](images/loops.png)
 
-![step response](images/step.png)
+Differential loop gains of ota_if at each code and of the lowpass, typ.
 
-![DC output against amplitude](images/amplitude.png)
+![noise density at typ, slow and fast](images/noise.png)
+
+Input-referred noise density at typ, slow and fast.
+
+![step response at typ, slow and fast](images/step.png)
+
+Output over each LO cycle after the 20 to 40 mV step, typ, slow and fast.
+
+![DC output against amplitude at typ, slow and fast](images/amplitude.png)
+
+DC output against amplitude at 18 dB, transistors at typ, slow and fast, model at typ.
 
 ## DC output against phase
 
-![DC output against phase](images/phase.png)
+![DC output against phase at typ](images/phase.png)
 
 The points are the transistor chain at 40 mV and 18 dB (the model bench's
 twelve phases in each mode at typ), the lines the real-number model with the
 parameters that the same bench took from block simulations at typ.
+
+## Mode changes and abnormal inputs
+
+The figures below come from `make interface` (benches interface_modes and
+interface_abnormal, doc/runs/interface.log), with ota_lp and the mixer
+extracted and every other cell from its schematic.
+
+The lowpass alone sets how long the pins take to follow a change. The IF
+side (ota_if, the mixer and the LO driver) settles within a cycle or two of
+the LO, after which the mixer output, averaged over one LO cycle, stands at
+its new value, and the pins approach it as a first-order lowpass with time
+constant τ. The pins come within 1 % of a new value a time
+τ·ln(100·|Δ|/|v_new|) after the mixer average settles, where Δ is the step
+of the mixer average and v_new its new value.
+
+In the run, the chain carries 40 mV at 18 dB from the start of each
+transient. The mixer-output average is taken over each 1 us LO cycle, and
+τ comes from an .ac run of the same bench (pins over the mixer outputs at
+10 Hz and 10 kHz), which agrees within 0.1 % with the model bench's τ in
+doc/runs/model-parameters.txt. The
+pins' times are computed from these, counted from the change and including
+the cycles that the mixer average takes. They are not read from a
+transient of the pins.
+
+| gain code 00 to 11 at 2 us, input at 0° | typ | slow | fast | unit |
+|---|---|---|---|---|
+| mixer average before, code 00 | −25.1 | −25.4 | −24.6 | mV |
+| mixer average after, code 11 | −202.8 | −204.8 | −199.9 | mV |
+| first LO cycle after the change, from the new value | −1.69 | −1.90 | −1.57 | % |
+| second LO cycle after the change | −0.024 | −0.026 | −0.023 | % |
+| LO cycles until within 1 % | 1 | 1 | 1 | |
+| pins within 1 % of the new value (computed) | 73 | 115 | 43 | us |
+
+| iq 0 to 1 at 2 us, input at 45°, code 11 | typ | slow | fast | unit |
+|---|---|---|---|---|
+| mixer average before, I mode | −149.4 | −150.4 | −147.1 | mV |
+| mixer average after, Q mode | −137.4 | −139.1 | −135.5 | mV |
+| first LO cycle after the change, from the new value | +0.33 | +0.41 | +0.35 | % |
+| LO cycles until within 1 % | 0 | 0 | 0 | |
+| pins within 1 % of the new value (computed) | 35 | 54 | 20 | us |
+
+A gain change needs the full lowpass settling of a step of 7/8 of the new
+value, about 4.5 τ. An I/Q change at 45° moves the reading by less than a
+tenth, so the pins settle in about 2.2 τ. The gain-code and I/Q pins may be
+changed at any time and need no reset. The LO must keep running.
+
+### Overload
+
+The input is 160 mV peak differential (four times full scale at 18 dB) from
+the start of the run to 5.75 us, and 40 mV after. During the overload
+ota_if limits, and the mixer average reaches 3.2 to 3.3 times its normal
+value in place of 4.
+
+| overload, 160 mV for 5.75 us, then 40 mV, input at 0°, code 11 | typ | slow | fast | unit |
+|---|---|---|---|---|
+| mixer average during the overload | −667 | −659 | −659 | mV |
+| normal mixer average at 40 mV | −202.8 | −204.8 | −199.9 | mV |
+| first LO cycle after the overload, from the normal value | +0.12 | +0.14 | +0.13 | % |
+| LO cycles until within 1 % of the normal value | 0 | 0 | 0 | |
+| pins within 1 % of the normal value (computed) | 68 | 97 | 44 | us |
+
+The IF side recovers within the first LO cycle after the overload ends. The
+pins' time is computed for an overload that starts from the normal state:
+the lowpass gathers (v_over − v_normal)·(1 − e^(−5.75 us/τ)) and then decays
+with τ. A longer overload can take the pins to at most 3.3 times full scale,
+within the lowpass's 1 % range, and they then need about 5.4 τ.
+
+### Stopped LO
+
+With the LO stopped, the mixer no longer chops, so the IF reaches the
+lowpass at 1 MHz, where the lowpass removes it, and the pins read no
+amplitude. They read the output offset plus ota_if's own offset times the
+IF gain, which the running LO would have chopped away, and a small 1 MHz
+ripple.
+
+| lo_i held, I mode, 40 mV input (operating point and .ac) | typ | slow | fast | unit |
+|---|---|---|---|---|
+| pins, differential, lo_i held high | 0.0003 | 0.0005 | 0.0002 | mV |
+| pins, differential, lo_i held low | 0.0003 | 0.0005 | 0.0002 | mV |
+| output common mode less vcm, either level | +3.1 | +16.3 | −8.7 | mV |
+| 1 MHz ripple at the pins, peak, either level | 1.33 | 0.56 | 3.26 | mV |
+
+The figures are without mismatch, so the reading is near zero. A stopped LO
+is told from a zero input by the test mode's DC step, which reads about
+±160 mV with the LO held and near zero with it running.
+
+### Missing reference
+
+With the sink at 10 nA in place of 10 uA, the bias cell starves every
+copy. The chain draws almost no current, vcm and both outputs fall close to
+vss, and the pins read no signal.
+
+| sink at 10 nA, LO static (operating point) | typ | slow | fast | unit |
+|---|---|---|---|---|
+| supply current | 0.76 | 0.62 | 4.33 | uA |
+| outp and outn | 13 | 10 | 20 | mV |
+| vcm | 71 | 56 | 75 | mV |
+| iref pin | 0.97 | 0.74 | 1.20 | V |
+
+A reading with both outputs near vss and vcm below 0.1 V means that the
+reference is missing. With the reference present the supply current at
+rest, LO static, is 616 uA at typ, 599 uA at slow and 633 uA at fast
+(interface_dc).
 
 ## Test mode
 
