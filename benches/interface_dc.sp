@@ -26,7 +26,7 @@ set pi2 = 6.283185307
 * Each state gives the chain's DC gain at 10 Hz, the IF gain at 1 MHz and
 * the lowpass alone (pins over mixer outputs) at 10 Hz and 10 kHz.
 
-* rest at 10 uA
+* rest at 10 uA; the reset applies the dcin=0 that lowpass_dc.spice leaves
 reset
 op
 let iref_pin_v = v(iref)
