@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DATASHEET_RUN ?= build/signoff
 DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
 
-.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners ota-lp-offset gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply clean
+.PHONY: all netlist layout typ test signoff datasheet pictures source-cm offset-corners ota-lp-offset gain-change gain-mismatch headroom crossed timestep model-run model-records model-window model-fault testmode-supply interface clean
 .PHONY: sequencer sequencer-check sequencer-reset flow
 .DELETE_ON_ERROR:
 
@@ -109,6 +109,16 @@ crossed: netlist layout
 	@signoff sim benches/crossed.toml gain linearity detect startup startup_unloaded stability injection block_offset \
 	  --corner $(subst $(space),$(comma),$(CROSSED)) --samples 0 -j 4 \
 	  > $(RECORDS)/crossed.log 2>&1; status=$$?; cat $(RECORDS)/crossed.log; exit $$status
+
+# the datasheet's interface figures at every corner, with power, which is
+# gated at typ alone; interface_reference loops over three temperatures itself.
+# About 160 CPU-seconds a corner, 8 CPU-minutes in all.
+INTERFACE_RUN := build/interface
+interface: netlist layout
+	@mkdir -p $(RECORDS)
+	@signoff sim benches/records.toml interface_modes interface_dc interface_abnormal interface_reference power \
+	  --corner typ,slow,fast --samples 0 -j 2 --out $(INTERFACE_RUN) \
+	  > $(RECORDS)/interface.log 2>&1; status=$$?; cat $(RECORDS)/interface.log; exit $$status
 
 # test-mode injection at typ with the supply alone at its two extremes
 testmode-supply: netlist layout
