@@ -20,9 +20,9 @@ echo "# amplitude_v vout" > linearity_0db_points.txt
 foreach amplitude 0.016 0.112 0.216 0.32
   alterparam amp=$amplitude
   reset
-  tran 10n 4u 0 $&max_step
+  tran 10n 2u 0 $&max_step
   let vmix = v(xdut.mxp) - v(xdut.mxn)
-  meas tran mix_avg avg vmix from=2u to=4u
+  meas tran mix_avg avg vmix from=1u to=2u
   let vout = $gain_lp * mix_avg + $out_zero
   echo "$amplitude $&vout" >> linearity_0db_points.txt
 end

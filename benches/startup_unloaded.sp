@@ -8,12 +8,18 @@ noaquad startup_unloaded: 10 us supply ramp at 0 dB, without the resistive load
 .param rampfrom=0 tramp=10u stepamp=0 tstep=0
 .param next1=0 next0=0 tcode=1
 
+* the transient's own tolerance, which holds the figures within a tenth of
+* their margins (make timestep)
+.param reltol_run=2e-3
+.csparam reltol_run={reltol_run}
+
 .control
 set num_threads=1
 set wr_singlescale
 * the fixture's 100 kohm loads opened, and 36 us as in the startup bench
 alter rlp = 1e12
 alter rln = 1e12
+option reltol=$&reltol_run
 tran 10n 36u 0 20n
 let cm_if = (v(xdut.ifp) + v(xdut.ifn)) / 2
 let cm_lp = (v(outp) + v(outn)) / 2

@@ -6,7 +6,9 @@ calculation only. Every finding is listed below with the case that fails, its
 severity, the fix taken and the bench, row or run that covers it. A second
 reading of the plan added cases R1 to R3 after the first cut was built, and a
 reading of the first chain's netlists and runs added C1 to C5 before the core
-was drawn.
+was drawn. A reading of the signed-off first release, as netlists, layouts,
+benches, logic and documents, with simulations at and away from the sign-off
+corners, added E1 to E16.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +213,152 @@ was drawn.
        0 dB and 18 dB, with a 0.2 mV source offset standing in for mismatch
        so that a latch has a side to fall to.
      - Row startup at every corner.
+   * - E1
+     - At slow and 0 dB a 320 mV input (which swings the IF output as 40 mV
+       does at 18 dB) lost 2.1 % of gain, 0.86 % FS of nonlinearity, in the
+       test cell's series NMOS switches at the pins, whose resistance rose
+       from 170 ohm to 1.4 kohm over the swing.
+     - serious
+     - The switches sit between Rin's far end and the summing node, where
+       nothing swings, and the test path has its own resistors of Rin's
+       size. The new bench read 0.91 % FS and 4.7 % compression at slow on
+       the first release's cell.
+     - Row linearity_0db (16 to 320 mV at 0 dB, 0.2 % FS) at every corner,
+       which also prints the compression at 320 mV.
+   * - E2
+     - Both common-mode loops had a DC gain of 3.5 to 6.3, so ota_lp's output
+       common mode moved 4.4 mV per uA of load and had σ 6 mV over
+       mismatch, and one crossed corner ended 26 mV from vcm.
+     - serious
+     - ota_if's CMFB is an equal pair with a mirror load and Miller
+       capacitors to the outputs. ota_lp's CMFB drives the gates of its
+       first-stage loads through a 16u/8u diode, so the loop runs through
+       both stages; its output sinks are gone. Over 100 extracted samples
+       at typ ota_lp's output common mode has σ 1.01 mV
+       (doc/runs/ota-lp-offset.log). Start-up at ss, 1.08 V, -40 C with
+       best-case passives now ends 1.5 mV from vcm, and the pending row of
+       that crossed corner is closed (doc/runs/crossed-startup.log); the
+       other crossed corners were not rerun.
+     - Rows if_cmfb_gain and lp_cmfb_gain (at least 30), lp_cm_loaded and
+       lp_cm_unloaded (within 10 mV of vcm) and startup_unloaded, at every
+       corner.
+   * - E3
+     - ota_lp's own offset over 100 extracted samples was -2.84 to +2.60 mV
+       against ±3, with loads interdigitated but not common-centroid.
+     - serious
+     - Pair 120u/1.5u, loads 16u/8u in two common-centroid rows with end
+       dummies, redrawn, DRC and LVS clean. Over 100 extracted samples at
+       typ the offset has σ 0.356 mV, -1.05 to +1.08 mV at 3σ.
+     - ``make ota-lp-offset`` (doc/runs/ota-lp-offset.log); the offset row
+       of signoff/ota_lp.toml and the chain's offset row.
+   * - E4
+     - Bias cascodes MN1C and MP3C sat 71 and 26 mV below vdsat at fast and
+       slow, against size texts that called them saturated.
+     - minor
+     - Stronger mirror devices with 12u/2u cascodes, a 2.1 kohm cascode
+       drop, the 0.35 V sinks without cascodes from a diode of their own,
+       and MP3C removed. The lowest cascode keeps 63.8 mV (MN1C, fast). The
+       size texts say what each device does.
+     - ``make headroom``, which prints the bias devices
+       (doc/runs/headroom.log).
+   * - E5
+     - ota_if's output offset has σ 11.8 mV, so its headroom figure left
+       out up to 14 mV.
+     - minor
+     - The pending row headroom_ota_if quotes the nominal figure and the
+       spread over 8 mismatch samples at fast (-10.0 to +0.4 mV for M5, M6).
+     - ``make headroom`` and the 8-sample run in
+       doc/notes/ota-output-headroom.md.
+   * - E6
+     - tshort, tinj, tq, g1, g0 and iq had no defined level when open.
+     - minor
+     - Each pin has a 0.15u × 100u NMOS pull-down (0.21 to 0.27 uA) beside
+       the logic it feeds, so an open pin reads low.
+     - The datasheet's pin table.
+   * - E7
+     - The offset read and both DC steps read 0.0002 to 0.05 mV, as the chain
+       does with every test pin low, so tshort or tinj never reaching the
+       chain would pass every co-simulation.
+     - serious
+     - The Q injection (pins 0111, about 154 mV) is co-simulated with the
+       settle count as built, at every corner. With the chain's tinj held
+       low on a copy it read 0.0003 mV and missed.
+     - Row cosim_inject_q at every corner.
+   * - E8
+     - With no clock bound, OpenSTA reports a worst slack of 1e39 ns, which
+       flow/run.tcl printed as a slack that meets every row.
+     - serious
+     - flow/run.tcl counts unconstrained endpoints and stops, printing no
+       slack, on any such endpoint or on a worst slack as large as the clock
+       period. The unbound clock on the routed sequencer gave 32
+       unconstrained endpoints.
+     - Row flow_unconstrained; tests/flow_test.tcl (unbound-clock case with
+       the 1e39 slack).
+   * - E9
+     - The model's test level was a fixed 20 mV while the cell's reference
+       follows rppd, so its injection missed the transistors by 7 to 8 % at
+       slow and fast.
+     - serious
+     - The model bench takes V_INJ from two operating points of the chain at
+       each corner (19.99, 21.56 and 18.46 mV at typ, slow and fast) and
+       compares the model with the transistors in the test mode.
+     - Row model_testmode at every corner.
+   * - E10
+     - Swapping the model's GAIN1 with GAIN2 and THETA1 with THETA2 passed
+       every test and bench, because only code 11 was compared.
+     - serious
+     - The model bench compares the held DC step at every gain code, and the
+       model's own tests have cases at codes 01 and 10 that catch the swap
+       (tests/cases/model_gain_swapped.patch).
+     - Row model_testmode; tests/model_test.tcl.
+   * - E11
+     - The tester's injection window (115 to 176 mV) was centred on an ideal
+       160 mV, 7.9 mV above a good slow part.
+     - serious
+     - The window is 125 to 185 mV, set from test_inject's readings at the
+       three corners and their spread over 8 mismatch samples at typ, with
+       the derivation beside it in benches/sequencer_tb.sv. Good parts near
+       each edge (128.0 and 182.4 mV) pass, bad parts at 120 and 188 mV fail.
+     - Row sequencer.
+   * - E12
+     - make typ stopped at the offset bench, whose rows all have samples,
+       after about 40 minutes, printed nothing until the first bench ended
+       and stopped at the first row outside its limit.
+     - serious
+     - scripts/typ.tcl runs sampled rows with their samples, prints a line
+       as each bench starts and ends, runs every bench whatever the one
+       before did, and prints the whole table before its exit status.
+     - tests/typ_test.tcl; the README's run of make typ.
+   * - E13
+     - The datasheet described iref backwards and gave no pin voltage,
+       while the bench draws 10 uA out of a pin that sits at 0.27 to
+       0.46 V.
+     - serious
+     - The datasheet's interface section gives the direction, the pin
+       voltage at each corner and at 8 and 12 uA, which is the range that
+       was simulated.
+     - ``make interface`` (doc/runs/interface.log).
+   * - E14
+     - The datasheet gave no input resistance, output common mode, swing or
+       drive, vcm spread, power away from typ, mode-change settling, or
+       behaviour with a stopped LO or a missing iref.
+     - serious
+     - An interface section and a section on mode changes and abnormal
+       inputs, each figure from a named run, and a corner on every plot.
+     - ``make interface`` (doc/runs/interface.log).
+   * - E15
+     - The datasheet and the README's table came from a run that ended
+       SIGNOFF FAIL and left the failing row out; doc/sequencer.md, a
+       comment in signoff/noaquad.toml and doc/images/ota_lp.png were stale.
+     - serious
+     - Both tables are generated from the closing CI run, with every row.
+       The stale text is corrected and the picture regenerated.
+     - ``make datasheet`` on that run.
+   * - E16
+     - Six of eight leaf schematics connected every terminal by labels, no
+       cell had a symbol, and the parents instantiate by position.
+     - minor
+     - ota_lp stays drawn with wires. noaquad has a symbol with every port
+       of its subcircuit in order and with its direction.
+     - tests/symbol_test.tcl, which netlists a schematic that places the
+       symbol and compares the port order.

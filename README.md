@@ -83,11 +83,9 @@ of spice/lpf.spice.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. Among them: ota_if's output stage keeps less than 50 mV of
-vds − vdsat at full scale at fast (doc/notes/ota-output-headroom.md), and at
-one crossed corner (ss, 1.08 V, −40 °C, best-case passives) ota_lp's output
-common mode settled 26 mV above vcm in the recorded run, made before the
-CMFB sinks were widened to 5.6 um, which lowered the output common mode by
-about 4 mV at the sign-off corners (doc/notes/crossed-corners.md).
+vds − vdsat at full scale at fast (doc/notes/ota-output-headroom.md), the
+offset trim, the layouts of every cell but ota_lp and the mixer, and CI's
+30-minute aim.
 
 ## Use
 
@@ -113,7 +111,7 @@ Two commands do all the set-up on a fresh machine with these installed:
 
 | command | what it does |
 |---|---|
-| `make typ` | netlists the schematics, draws the core, and runs every bench of signoff/noaquad.toml at the typical corner, one at a time, with a progress line each and one table of rows at the end. The typical-corner runs of the CI run named below add up to 136 minutes on a loaded 8-core machine (42 of them in the offset bench's 30 mismatch samples, 36 in the two settling benches). One at a time on a quiet machine a run takes about half as long, so `make typ` takes about an hour. |
+| `make typ` | netlists the schematics, draws the core, and runs every bench of signoff/noaquad.toml at the typical corner, sampled rows over their samples, two runs at a time. It prints a line as each bench starts and ends, runs every bench whatever the one before did, and prints one table of every row before its exit status, which is 1 if a bench failed or a row missed. @TYPTIME@ |
 | `make test` | runs the tests of the project's own measurement code |
 
 Other targets:
@@ -125,7 +123,9 @@ Other targets:
 | `make signoff` | `signoff run` on the chain's configuration, every corner and the mismatch run |
 | `make headroom` | output-stage vds − vdsat of both OTAs at full scale, every corner (doc/runs/headroom.log) |
 | `make crossed` | the short benches and the drawn blocks' own benches at five corners off the sign-off grid (doc/runs/crossed.log) |
-| `make timestep` | each averaging bench at typ with its time step as built and halved (doc/runs/timestep.log) |
+| `make timestep` | each averaging bench at typ with its time step as built and halved, and with the configuration's reltol where the deck loosens its own (doc/runs/timestep.log) |
+| `make ota-lp-offset` | ota_lp's own offset and output common mode over 100 extracted mismatch samples at typ (doc/runs/ota-lp-offset.log) |
+| `make interface` | the datasheet's interface figures at every corner: the iref pin, input resistance, output common mode, swing and drive, vcm over temperature, power, mode changes, overload, a stopped LO and a missing iref (doc/runs/interface.log) |
 | `make offset-corners` | the offset mismatch run at slow and fast (doc/runs/offset-corners.log) |
 | `make gain-mismatch` | gain steps and phase spread over 30 mismatch samples at slow and fast (doc/runs/gain-mismatch.log) |
 | `make source-cm` | gain, linearity and detect at slow with the source common mode at 0.38 V (doc/runs/source-cm.log) |
@@ -179,7 +179,7 @@ are schematics.
 
 | cell | area | drawn as |
 |---|---|---|
-| ota_lp | 154.2 × 172.4 um (26 586 um²) | input pair in two rows, ABBA over BAAB, with dummies at both ends of each row; loads and output devices interdigitated; CMFB pair from equal unit fingers; capacitors and resistors mirrored about the vertical axis |
+| ota_lp | 154.2 × 181.6 um (28 003 um²) | input pair in two rows, ABBA over BAAB, and the loads in two common-centroid rows, M3 M3 M4 M4 over M4 M4 M3 M3, each row with dummies at both ends; the CMFB diodes centred (MD2 MD1 MD1 MD2) and the CMFB pair interdigitated about its centre; capacitors and resistors mirrored about the vertical axis |
 | mixer | 20.8 × 12.8 um (266.7 um²) | two rows of four transmission gates, mirrored about the centre, with end dummies and equal riser lengths |
 
 ![ota_lp](doc/images/ota_lp.png)
