@@ -26,41 +26,43 @@ cap_cmim). The lowpass amplifier and the mixer quad are drawn.
 ```
  iref ---- [bias] ---> bias currents to ota_if and ota_lp; vcm
 
-            testmode      ifamp                                  lpf
-          +----------+  +-------------------+  ifp  +-------+  mxp  +---------------------+
- inp ---->| series,  |->| ifgain: Rin,      |------>|       |------>| R1, R2 || C (rhigh, |---> outp
- inn ---->| short,   |->| ladder; ota_if    |------>| mixer |------>| cap_cmim), ota_lp   |---> outn
- tshort ->| injection|  | gain_decoder      |  ifn  +-------+  mxn  +---------------------+
- tinj, tq>+----------+  +-------------------+           ^ lo, lob
- g1, g0 --------------------^                           |
+          ifamp                                          lpf
+         +------------------------------+  ifp  +-------+  mxp  +---------------------+
+ inp --->| ifgain: Rin, ladder, shunts  |------>|       |------>| R1, R2 || C (rhigh, |---> outp
+ inn --->| testmode at the summing nodes|------>| mixer |------>| cap_cmim), ota_lp   |---> outn
+ tshort >| ota_if, gain_decoder         |  ifn  +-------+  mxn  +---------------------+
+ tinj  ->|                              |           ^ lo, lob
+ tq    ->|                              |           |
+ g1, g0 >+------------------------------+           |
  lo_i, lo_q, iq ---------------------------------> [lodrv]
 ```
 
 | block | contents |
 |---|---|
-| testmode | series switches from the pins, shorting switches to vcm, and the 20 mV attenuator with its commutating switches |
-| ifamp | input resistors, rppd feedback ladder with taps at 1, 2, 4 and 8 units, tap gates, noise-gain shunts, gain decoder, and ota_if, a two-stage Miller fully differential OTA with continuous-time resistive CMFB |
+| testmode | series switches between the input resistors' far ends and ota_if's summing nodes, the test path's own input resistors tied to vcm, and the 20 mV attenuator with its commutating switches; pull-downs on tshort, tinj and tq |
+| ifamp | input resistors, rppd feedback ladder with taps at 1, 2, 4 and 8 units, tap gates, noise-gain shunts, gain decoder, and ota_if, a two-stage Miller fully differential OTA with continuous-time resistive CMFB (an equal pair with a mirror load); pull-downs on g1 and g0 |
 | mixer | double-balanced quad of transmission gates; the straight pair (ifp to mxp) closes while the selected LO is high |
-| lodrv | I/Q select and complementary gate drivers |
-| lpf | R1 (rhigh, split in halves with 0.37 pF across the midpoints), R2 and C (cap_cmim), and ota_lp, the same OTA topology sized for offset, noise and the 5 pF load |
+| lodrv | I/Q select and complementary gate drivers; pull-down on iq |
+| lpf | R1 (rhigh, split in halves with 0.37 pF across the midpoints), R2 and C (cap_cmim), and ota_lp, the same two-stage topology sized for offset, noise and the 5 pF load, whose CMFB drives the gates of its first-stage loads |
 | bias | cascode mirror tree from the 10 uA reference, and vcm |
 
 ## Interface
 
 | pin | direction | level | load or source | driven by |
 |---|---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | 0.65 to 0.84 mW at full scale | the supply |
+| vdd, vss | supply | 1.08 to 1.32 V | 0.67 to 0.85 mW at full scale | the supply |
 | inp, inn | in | 1 MHz IF, full scale 40 mV peak differential at 18 dB, common mode vcm ± 30 mV | about 9 kΩ each to a virtual ground (table below) | the IF source, 1 kΩ per side |
 | lo_i, lo_q | in | 1 MHz square waves, rail to rail; lo_q leads lo_i by a quarter period | CMOS gates of lodrv and testmode | the LO generator, through 100 Ω |
-| iq | in | static CMOS level; 0 selects lo_i (I mode), 1 selects lo_q (Q mode) | CMOS gate | the system's controller |
-| g1, g0 | in | static CMOS levels; 00, 01, 10, 11 for 0, 6, 12, 18 dB | CMOS gates of gain_decoder | the system's controller |
-| tshort, tinj, tq | in | static CMOS levels; all low in normal operation (see Test mode) | CMOS gates of testmode | the tester, through the sequencer |
+| iq | in | static CMOS level; 0 selects lo_i (I mode), 1 selects lo_q (Q mode) | CMOS gate, pulled low on chip by about 0.2 uA | the system's controller |
+| g1, g0 | in | static CMOS levels; 00, 01, 10, 11 for 0, 6, 12, 18 dB | CMOS gates of gain_decoder, each pulled low on chip by about 0.2 uA | the system's controller |
+| tshort, tinj, tq | in | static CMOS levels; all low in normal operation (see Test mode) | CMOS gates of testmode, each pulled low on chip by about 0.2 uA | the tester, through the sequencer |
 | iref | reference current, out of the pin | 10 uA, tested from 8 to 12 uA; the pin sits between 0.22 and 0.71 V (table below) | the bias cell's PMOS mirror input and its rppd, from vdd | an external current sink from the pin to vss |
 | outp, outn | out | DC output around vcm | 100 kΩ and 5 pF to ground on each, as characterised | ota_lp |
 | vcm | out | 0.35 V common-mode reference for the IF source | no load current | a source follower in the bias cell |
 
-The control pins are meant to be driven to vss or vdd at all times. The
-reference current is drawn out of iref by a sink outside the chip, and the
+Each control pin has an NMOS pull-down of 0.21 to 0.27 uA, so an open pin
+reads low (18 dB is then 00, that is 0 dB, and the test mode is off), but the
+pins are meant to be driven to vss or vdd at all times. The reference current is drawn out of iref by a sink outside the chip, and the
 bias cell copies it to both OTAs, to vcm and to the test mode. The sink must
 therefore hold its current with the pin as low as 0.22 V.
 
@@ -80,30 +82,30 @@ with the LO static (lo_i low), where the mixer's crossed pair passes DC.
 | pin voltage at 8 uA | 0.514 | 0.330 | 0.712 | V |
 | pin voltage at 10 uA | 0.458 | 0.274 | 0.655 | V |
 | pin voltage at 12 uA | 0.403 | 0.220 | 0.602 | V |
-| vcm at 8 uA | 0.296 | 0.293 | 0.297 | V |
-| vcm at 10 uA | 0.349 | 0.350 | 0.347 | V |
-| vcm at 12 uA | 0.402 | 0.402 | 0.397 | V |
-| chain DC gain at 8 uA | −7.918 | −7.998 | −7.785 | V/V |
-| chain DC gain at 10 uA | −7.932 | −8.017 | −7.806 | V/V |
-| chain DC gain at 12 uA | −7.942 | −8.034 | −7.820 | V/V |
-| IF gain at 1 MHz, 8 uA | 7.980 | 8.048 | 7.866 | V/V |
-| IF gain at 1 MHz, 10 uA | 7.989 | 8.066 | 7.879 | V/V |
-| IF gain at 1 MHz, 12 uA | 7.997 | 8.081 | 7.888 | V/V |
+| vcm at 8 uA | 0.299 | 0.294 | 0.302 | V |
+| vcm at 10 uA | 0.349 | 0.346 | 0.349 | V |
+| vcm at 12 uA | 0.398 | 0.396 | 0.396 | V |
+| chain DC gain at 8 uA | −7.955 | −8.034 | −7.830 | V/V |
+| chain DC gain at 10 uA | −7.963 | −8.040 | −7.843 | V/V |
+| chain DC gain at 12 uA | −7.969 | −8.045 | −7.852 | V/V |
+| IF gain at 1 MHz, 8 uA | 7.984 | 8.059 | 7.870 | V/V |
+| IF gain at 1 MHz, 10 uA | 7.992 | 8.066 | 7.882 | V/V |
+| IF gain at 1 MHz, 12 uA | 7.997 | 8.070 | 7.890 | V/V |
 
 The gains move by less than 0.5 % over the tested range, because they are
 ratios of resistors. vcm is set by a copy of iref through an rppd resistor
-and moves about 26 mV per uA, so the IF source's common mode must follow
+and moves about 25 mV per uA, so the IF source's common mode must follow
 vcm.
 
 ### Inputs
 
 | input resistance at 1 MHz (.ac, v over i at the pin) | typ | slow | fast | unit |
 |---|---|---|---|---|
-| inp, inn at 18 dB | 9.09 | 9.98 | 8.29 | kΩ |
-| inp, inn at 0 dB | 9.01 | 9.90 | 8.20 | kΩ |
+| inp, inn at 18 dB | 9.08 | 9.98 | 8.29 | kΩ |
+| inp, inn at 0 dB | 9.01 | 9.91 | 8.20 | kΩ |
 
-The input resistance is the series switch of the test mode and the rppd
-input resistor to ota_if's virtual ground. It sets every gain with the
+The input resistance is the rppd input resistor and, at its far end, the
+test mode's series switch to ota_if's virtual ground. It sets every gain with the
 source resistance, so a source other than 1 kΩ per side changes the gain
 by the ratio (1 kΩ + R_in) / (R_source + R_in), and the input resistance
 follows the rppd sheet resistance over the corners.
@@ -112,48 +114,48 @@ follows the rppd sheet resistance over the corners.
 
 | output (operating points and DC sweep, LO static) | typ | slow | fast | unit |
 |---|---|---|---|---|
-| output common mode less vcm, 100 kΩ loads | +3.1 | +16.3 | −8.7 | mV |
-| output common mode less vcm, 10 kΩ loads | −155 | −127 | −172 | mV |
-| DC gain change with 10 kΩ in place of 100 kΩ loads | −1.01 | −0.70 | −1.61 | % |
-| differential output at 1 % compression of the lowpass | ±0.78 | > ±0.81 | ±0.71 | V |
-| pins at that point (low, high) | 0.04, 0.82 | | 0.06, 0.76 | V |
-| differential output at 1 % compression of the chain | ±0.59 | ±0.64 | ±0.50 | V |
-| lowpass time constant (.ac, pins over the mixer outputs) | 16.0 | 25.6 | 9.45 | us |
+| output common mode less vcm, 100 kΩ loads | −2.2 | −1.8 | −3.4 | mV |
+| output common mode less vcm, 10 kΩ loads | −3.5 | −2.7 | −8.2 | mV |
+| DC gain change with 10 kΩ in place of 100 kΩ loads | −0.54 | −0.39 | −2.95 | % |
+| differential output at 1 % compression of the lowpass | > ±0.66 | > ±0.67 | ±0.64 | V |
+| pins at that point (low, high) | | | 0.03, 0.67 | V |
+| differential output at 1 % compression of the chain | ±0.55 | ±0.58 | ±0.49 | V |
+| lowpass time constant (.ac, pins over the mixer outputs) | 16.0 | 25.6 | 9.46 | us |
 
 Full scale is about ±204 mV at the pins. The lowpass stays within 1 % to
-at least ±0.71 V, three and a half times full scale, and at slow up to the
-largest output of the sweep (0.81 V, 0.93 %). With the LO static the
-chain's DC transfer compresses by 1 % earlier, at 0.50 to 0.64 V, in
-ota_if. With the LO running, ota_if carries the peak of the IF, π/2 times
+±0.64 V at fast, three times full scale, and at typ and slow up to the
+largest output of the sweep (0.66 and 0.67 V, 0.94 and 0.86 %). With the
+LO static the chain's DC transfer compresses by 1 % earlier, at 0.49 to
+0.58 V, in ota_if. With the LO running, ota_if carries the peak of the IF, π/2 times
 the DC output that it gives, so in operation the IF amplifier limits
-first. A fourfold overload reads 3.2 to 3.3 times full scale (see Mode
-changes and abnormal inputs). The output common mode is held by a weak common-mode loop, so a resistive load
-to ground pulls it down by about 5 mV per uA of load current. The outputs
-should drive a high-impedance input, such as an ADC's buffer, or loads of
-100 kΩ or more.
+first. A fourfold overload reads 2.8 times full scale (see Mode changes and
+abnormal inputs). The output common-mode loop holds the outputs within
+8.2 mV of vcm even with 10 kΩ to ground on each, but such a load lowers
+the DC gain by up to 3 % at fast, so the gains above hold for loads of
+100 kΩ or more, such as an ADC's buffer.
 
 ### Common-mode reference
 
 | vcm (operating points) | −40 °C | 27 °C | 85 °C | unit |
 |---|---|---|---|---|
-| tt, 1.20 V, typical resistors and capacitors | 0.329 | 0.349 | 0.369 | V |
-| ss, 1.08 V, worst-case resistors and capacitors | 0.350 | 0.369 | 0.389 | V |
-| ff, 1.32 V, best-case resistors and capacitors | 0.307 | 0.327 | 0.347 | V |
+| tt, 1.20 V, typical resistors and capacitors | 0.330 | 0.349 | 0.368 | V |
+| ss, 1.08 V, worst-case resistors and capacitors | 0.346 | 0.366 | 0.385 | V |
+| ff, 1.32 V, best-case resistors and capacitors | 0.311 | 0.330 | 0.349 | V |
 
 | output common mode less vcm, 100 kΩ loads | −40 °C | 27 °C | 85 °C | unit |
 |---|---|---|---|---|
-| tt, 1.20 V | +11.7 | +3.1 | −6.4 | mV |
-| ss, 1.08 V | +16.3 | +8.1 | −1.3 | mV |
-| ff, 1.32 V | +9.8 | +1.0 | −8.7 | mV |
+| tt, 1.20 V | −1.7 | −2.2 | −2.9 | mV |
+| ss, 1.08 V | −1.8 | −2.3 | −2.9 | mV |
+| ff, 1.32 V | −1.9 | −2.4 | −3.4 | mV |
 
-vcm rises about 0.32 mV/°C. Over process, supply and temperature it spans
-0.307 to 0.389 V, and the output common mode stays within 17 mV of it.
+vcm rises about 0.30 mV/°C. Over process, supply and temperature it spans
+0.311 to 0.385 V, and the output common mode stays within 3.4 mV of it.
 
 ### Supply
 
 | supply power at full scale (power bench, 2 us transient, LO running) | typ | slow | fast | unit |
 |---|---|---|---|---|
-| power, reference current included | 0.740 | 0.647 | 0.836 | mW |
+| power, reference current included | 0.757 | 0.666 | 0.849 | mW |
 
 The power row of the electrical characteristics is gated at typ alone; the
 slow and fast figures are recorded by `make interface`.
@@ -279,19 +281,19 @@ transient of the pins.
 | gain code 00 to 11 at 2 us, input at 0° | typ | slow | fast | unit |
 |---|---|---|---|---|
 | mixer average before, code 00 | −25.1 | −25.4 | −24.6 | mV |
-| mixer average after, code 11 | −202.8 | −204.8 | −199.9 | mV |
-| first LO cycle after the change, from the new value | −1.69 | −1.90 | −1.57 | % |
+| mixer average after, code 11 | −202.9 | −204.8 | −200.0 | mV |
+| first LO cycle after the change, from the new value | −1.68 | −1.91 | −1.55 | % |
 | second LO cycle after the change | −0.024 | −0.026 | −0.023 | % |
 | LO cycles until within 1 % | 1 | 1 | 1 | |
-| pins within 1 % of the new value (computed) | 73 | 115 | 43 | us |
+| pins within 1 % of the new value (computed) | 73 | 116 | 43 | us |
 
 | iq 0 to 1 at 2 us, input at 45°, code 11 | typ | slow | fast | unit |
 |---|---|---|---|---|
-| mixer average before, I mode | −149.4 | −150.4 | −147.1 | mV |
-| mixer average after, Q mode | −137.4 | −139.1 | −135.5 | mV |
-| first LO cycle after the change, from the new value | +0.33 | +0.41 | +0.35 | % |
+| mixer average before, I mode | −149.4 | −150.4 | −147.2 | mV |
+| mixer average after, Q mode | −137.5 | −139.2 | −135.6 | mV |
+| first LO cycle after the change, from the new value | +0.39 | +0.37 | +0.36 | % |
 | LO cycles until within 1 % | 0 | 0 | 0 | |
-| pins within 1 % of the new value (computed) | 35 | 54 | 20 | us |
+| pins within 1 % of the new value (computed) | 35 | 53 | 20 | us |
 
 A gain change needs the full lowpass settling of a step of 7/8 of the new
 value, about 4.5 τ. An I/Q change at 45° moves the reading by less than a
@@ -302,22 +304,22 @@ changed at any time and need no reset. The LO must keep running.
 
 The input is 160 mV peak differential (four times full scale at 18 dB) from
 the start of the run to 5.75 us, and 40 mV after. During the overload
-ota_if limits, and the mixer average reaches 3.2 to 3.3 times its normal
+ota_if limits, and the mixer average reaches 2.75 to 2.81 times its normal
 value in place of 4.
 
 | overload, 160 mV for 5.75 us, then 40 mV, input at 0°, code 11 | typ | slow | fast | unit |
 |---|---|---|---|---|
-| mixer average during the overload | −667 | −659 | −659 | mV |
-| normal mixer average at 40 mV | −202.8 | −204.8 | −199.9 | mV |
-| first LO cycle after the overload, from the normal value | +0.12 | +0.14 | +0.13 | % |
+| mixer average during the overload | −568 | −576 | −550 | mV |
+| normal mixer average at 40 mV | −202.9 | −204.8 | −200.0 | mV |
+| first LO cycle after the overload, from the normal value | +0.28 | +0.32 | +0.25 | % |
 | LO cycles until within 1 % of the normal value | 0 | 0 | 0 | |
-| pins within 1 % of the normal value (computed) | 68 | 97 | 44 | us |
+| pins within 1 % of the normal value (computed) | 64 | 92 | 41 | us |
 
 The IF side recovers within the first LO cycle after the overload ends. The
 pins' time is computed for an overload that starts from the normal state:
 the lowpass gathers (v_over − v_normal)·(1 − e^(−5.75 us/τ)) and then decays
-with τ. A longer overload can take the pins to at most 3.3 times full scale,
-within the lowpass's 1 % range, and they then need about 5.4 τ.
+with τ. A longer overload can take the pins to at most 2.8 times full scale,
+within the lowpass's 1 % range, and they then need about 5.2 τ.
 
 ### Stopped LO
 
@@ -329,10 +331,10 @@ ripple.
 
 | lo_i held, I mode, 40 mV input (operating point and .ac) | typ | slow | fast | unit |
 |---|---|---|---|---|
-| pins, differential, lo_i held high | 0.0003 | 0.0005 | 0.0002 | mV |
-| pins, differential, lo_i held low | 0.0003 | 0.0005 | 0.0002 | mV |
-| output common mode less vcm, either level | +3.1 | +16.3 | −8.7 | mV |
-| 1 MHz ripple at the pins, peak, either level | 1.33 | 0.56 | 3.26 | mV |
+| pins, differential, lo_i held high | 0.0003 | 0.0004 | 0.0002 | mV |
+| pins, differential, lo_i held low | 0.0003 | 0.0004 | 0.0002 | mV |
+| output common mode less vcm, either level | −2.2 | −1.8 | −3.4 | mV |
+| 1 MHz ripple at the pins, peak, either level | 1.35 | 0.56 | 3.30 | mV |
 
 The figures are without mismatch, so the reading is near zero. A stopped LO
 is told from a zero input by the test mode's DC step, which reads about
@@ -346,14 +348,14 @@ vss, and the pins read no signal.
 
 | sink at 10 nA, LO static (operating point) | typ | slow | fast | unit |
 |---|---|---|---|---|
-| supply current | 0.76 | 0.62 | 4.33 | uA |
-| outp and outn | 13 | 10 | 20 | mV |
-| vcm | 71 | 56 | 75 | mV |
+| supply current | 0.75 | 0.66 | 2.10 | uA |
+| outp and outn | 10 | 8 | 11 | mV |
+| vcm | 69 | 63 | 55 | mV |
 | iref pin | 0.97 | 0.74 | 1.20 | V |
 
 A reading with both outputs near vss and vcm below 0.1 V means that the
 reference is missing. With the reference present the supply current at
-rest, LO static, is 616 uA at typ, 599 uA at slow and 633 uA at fast
+rest, LO static, is 631 uA at typ, 617 uA at slow and 643 uA at fast
 (interface_dc).
 
 ## Test mode
@@ -516,10 +518,11 @@ and the bench.
 
 ## Layout
 
-ota_lp with its CMFB (154.2 × 172.4 um) and the mixer quad (20.8 × 12.8 um)
+ota_lp with its CMFB (154.2 × 181.6 um) and the mixer quad (20.8 × 12.8 um)
 are drawn by Magic Tcl scripts (layout/ota_lp.tcl, layout/mixer.tcl). The
-input pair of ota_lp is placed in two rows in common centroid with end
-dummies, and the mixer's gates are two mirrored rows with equal LO risers.
+input pair of ota_lp and its loads are each placed in two rows in common
+centroid with end dummies, and the mixer's gates are two mirrored rows with
+equal LO risers.
 Both pass the kit's DRC and LVS and are extracted with capacitance only.
 
 ![ota_lp](images/ota_lp.png)
