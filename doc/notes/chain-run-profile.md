@@ -45,3 +45,31 @@ One mismatch sample of the offset deck, with its three transients cut to
 three transients of about 9 s each (406 accepted and 103 rejected points,
 about 1750 iterations each), and 6.7 s re-reading the netlist at each of
 the five `reset` commands.
+
+## What was changed
+
+Device evaluation per iteration cannot be cut from the benches, so each
+run was made to simulate less and to iterate less:
+
+| bench | change | figure before, after (typ) |
+|---|---|---|
+| detect, linearity, linearity_0db, offset, test_dcstep, test_inject, power | transients of 2 us in place of 4 us, read over the second LO cycle, whose average differs from later ones by at most 0.04 % of FS (doc/runs/model-window.log) | detect 0.0125, 0.0114 % FS; linearity 0.0122, 0.0085 % FS |
+| ripple | each case starts from the output that a 2 us run predicts and runs 6 us, in place of 20 us from rest, and reads its last two cycles | |
+| detect_typ | 2 us prediction and 70 us to the pins in place of 4 and 100 us, reltol 1e-3 | 0.0726, 0.0742 % FS |
+| settling, settling_45 | reltol 2e-3 for the transient | 0.0864, 0.0864 % |
+| startup, startup_unloaded | reltol 2e-3 for the transient | 0.2373, 0.2337 us |
+
+The decks that start near their final state (settling, settling_45,
+detect_typ, ripple) now also set ota_lp's first-stage nodes and R1's
+midpoints, whose capacitors otherwise hold the operating point's charge and
+kick the lowpass at the start: detect_typ's start error fell from 4.2 % to
+0.7 % of FS. The tolerance changes are checked by `make timestep`, which runs
+a deck that sets `reltol_run` once more with the configuration's 1e-4
+(doc/runs/timestep-tolerance.log). Start-up was compared by hand at typ:
+with reltol 1e-4 both start-up runs settle in 0.2373 us against 0.2337 us
+with 2e-3, and lp_cm_loaded and lp_cm_unloaded read -2.242 and -2.133 mV
+both times.
+
+Running eight copies of one chain deck at once took 42 s each against 43 s
+for one alone on this machine, so CI's run-time table reads close to CPU
+time when no more than eight runs share the cores.
