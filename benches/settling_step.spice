@@ -7,7 +7,7 @@
 * largest transient time step, and the transient's own tolerance; both
 * hold the figure within a tenth of its margin (make timestep)
 .param max_step=10n
-.param reltol_run=2e-3
+.param reltol_run=1e-3
 .csparam max_step={max_step}
 .csparam reltol_run={reltol_run}
 
