@@ -56,7 +56,7 @@ run was made to simulate less and to iterate less:
 | detect, linearity, linearity_0db, offset, test_dcstep, test_inject, power | transients of 2 us in place of 4 us, read over the second LO cycle, whose average differs from later ones by at most 0.04 % of FS (doc/runs/model-window.log) | detect 0.0125, 0.0114 % FS; linearity 0.0122, 0.0085 % FS |
 | ripple | each case starts from the output that a 2 us run predicts and runs 6 us, in place of 20 us from rest, and reads its last two cycles | |
 | detect_typ | 2 us prediction and 70 us to the pins in place of 4 and 100 us, reltol 1e-3 | 0.0726, 0.0742 % FS |
-| settling, settling_45 | reltol 2e-3 for the transient | 0.0864, 0.0864 % |
+| settling, settling_45 | reltol 1e-3 for the transient (2e-3 read 0.0864 % at typ but stopped at slow, doc/notes/settling-slow-timestep.md) | 0.0864, 0.0854 % |
 | startup, startup_unloaded | reltol 2e-3 for the transient | 0.2373, 0.2337 us |
 
 The decks that start near their final state (settling, settling_45,

@@ -10,7 +10,7 @@ from iref to ground stopped at the same time step, so the node's charge is
 not the cause; the solver fails to converge there at the loose tolerance.
 
 Fix: both settling decks run at reltol 1e-3. At slow this ran to the end
-(0.2320 %, 747 s with three other runs on the machine). At typ, 1e-3 read
-0.0854 % and 1e-4 0.0864 %, well within a tenth of the margin
-(doc/runs/timestep-tolerance.log has the 2e-3 and 1e-4 runs of the same
-deck).
+(0.2320 %, 747 s with three other runs on the machine). At typ, runs before
+the IF side's changes read 0.0854 % at 1e-3 (with the earlier start state)
+and 0.0864 % at 1e-4, well within a tenth of the margin
+(doc/runs/timestep-tolerance.log has the 2e-3 and 1e-4 runs).
