@@ -207,6 +207,7 @@ mismatch samples at typ.
 @row noaquad gain_step | gain step error, worst of 6, 12, 18 dB | 0.5 | dB | transistors, core extracted
 @row noaquad phase_spread | phase spread at 1 MHz over the four codes | 5 | deg | transistors, core extracted
 @row noaquad linearity | nonlinearity, 2 to 40 mV at 18 dB | 1 | % FS | transistors, core extracted
+@row noaquad linearity_0db | nonlinearity, 16 to 320 mV at 0 dB | 0.2 | % FS | transistors, core extracted
 @row noaquad settling | error 150 us after a 20 to 40 mV step, input at 0° | 1 | % | transistors, core extracted
 @row noaquad settling_45 | error 150 us after a 20 to 40 mV step, input at 45° | 1 | % | transistors, core extracted
 @row noaquad power | supply power at full scale | 1.6 | mW | transistors, core extracted
@@ -216,7 +217,12 @@ mismatch samples at typ.
 @row noaquad if_cm_margin | IF common-mode loop phase margin | ≥ 45 | deg | transistors, core extracted
 @row noaquad lp_margin | lowpass loop phase margin | ≥ 45 | deg | transistors, core extracted
 @row noaquad lp_cm_margin | lowpass common-mode loop phase margin | ≥ 45 | deg | transistors, core extracted
+@row noaquad if_cmfb_gain | DC loop gain of ota_if's common-mode feedback, lowest code | ≥ 30 | | transistors, core extracted
+@row noaquad lp_cmfb_gain | DC loop gain of ota_lp's common-mode feedback | ≥ 30 | | transistors, core extracted
 @row noaquad startup | start-up, common modes settled after the supply ramp | 20 | us | transistors, core extracted
+@row noaquad startup_unloaded | the same without the 100 kΩ loads | 20 | us | transistors, core extracted
+@row noaquad lp_cm_loaded | output common mode less vcm, 100 kΩ and 5 pF loads | ±10 | mV | transistors, core extracted
+@row noaquad lp_cm_unloaded | output common mode less vcm, 5 pF load alone | ±10 | mV | transistors, core extracted
 @row noaquad noise | input-referred noise in the filter band (estimate) | 15 | uVrms | transistors, core extracted
 @row noaquad ripple | 1 and 2 MHz ripple at 40 mV | 5 | mV p-p | transistors, core extracted
 @row ota_lp offset | ota_lp input-referred offset in its lowpass loop, mean ± 3σ | ±3 | mV | extracted
@@ -505,6 +511,7 @@ at twelve phases in I and in Q mode.
 | parameter | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|
 @row noaquad model | model against the transistors, DC output against phase | 2 | % FS | model and transistors, core extracted
+@row noaquad model_testmode | model against the transistors in the test mode | 2 | % FS | model and transistors, core extracted
 
 The model is used as any SystemVerilog module in Icarus 13 (iverilog
 -g2012), with the parameters of the wanted corner set on the instance or with

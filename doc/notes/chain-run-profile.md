@@ -70,6 +70,8 @@ with reltol 1e-4 both start-up runs settle in 0.2373 us against 0.2337 us
 with 2e-3, and lp_cm_loaded and lp_cm_unloaded read -2.242 and -2.133 mV
 both times.
 
-Running eight copies of one chain deck at once took 42 s each against 43 s
-for one alone on this machine, so CI's run-time table reads close to CPU
-time when no more than eight runs share the cores.
+Eight copies of a short chain deck (a 6 us transient) run at once took 42 s
+each against 43 s for one alone, so short runs lose nothing when eight share
+the machine. The long runs were not timed that way: in CI the settling runs
+took 869 to 1222 s, against 747 s for settling at slow with three other runs
+beside it.
