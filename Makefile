@@ -14,6 +14,7 @@ LAYOUTS := ota_lp mixer
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 DATASHEET_RUN ?= build/signoff
 DATASHEET_LABEL ?= the signoff runs in $(DATASHEET_RUN)
 
@@ -25,7 +26,7 @@ all: netlist layout sequencer
 
 netlist: $(NETLISTS)
 
-layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS)) $(patsubst %,build/layout/%.spice,$(LAYOUTS))
 
 # each cell is drawn in a folder of its own, because Magic picks up any old
 # .mag of the same name and draws on top of it
@@ -36,6 +37,18 @@ build/layout/%.gds: layout/%.tcl
 	  < /dev/null > $(CURDIR)/build/layout/$*.log 2>&1
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*.log; echo "no layout for $*"; exit 1; }
 	@mv build/layout/$*/$*.gds $@
+
+# the netlist that the benches simulate: Magic's extraction of the flattened
+# GDS, with each transistor's fingers merged into one device
+build/layout/%.spice: build/layout/%.gds build/xschem/%.spice layout/flatten.py layout/extract.tcl scripts/merge_extraction.tcl
+	@rm -rf build/layout/$*.extract $@
+	@mkdir -p build/layout/$*.extract
+	$(PYTHON_EXE) layout/flatten.py $< build/layout/$*.extract/flat.gds
+	cd build/layout/$*.extract && CELL=$* FLAT_GDS=flat.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/extract.tcl < /dev/null > $(CURDIR)/build/layout/$*.extract.log 2>&1
+	@test -s build/layout/$*.extract/$*.ext.spice || { cat build/layout/$*.extract.log; echo "no extraction of $*"; exit 1; }
+	tclsh scripts/merge_extraction.tcl build/layout/$*.extract/$*.ext.spice build/layout/$*.extract/$*.ext \
+	  build/xschem/$*.spice $@
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

@@ -8,6 +8,9 @@
 * supply and reference
 vdd vdd 0 dc {vdd} pwl(0 {rampfrom*vdd} {tramp} {vdd})
 iref iref 0 dc 10u pwl(0 {rampfrom*10u} {tramp} 10u)
+* the pin's capacitance, below what a pad and a tester lead give; without it an
+* offset sample stopped on its time step at node iref (doc/notes/offset-iref-time-step.md)
+ciref iref 0 1p
 
 * IF source: amp is the peak differential amplitude, phi its phase against lo_i
 vsp srcp 0 dc {srccm + dcin/2} ac 0.5 sin({srccm + dcin/2} {amp/2} {fif} 0 0 {phi + 90})

@@ -248,7 +248,9 @@ corners, added E1 to E16.
      - serious
      - Pair 120u/1.5u, loads 16u/8u in two common-centroid rows with end
        dummies, redrawn, DRC and LVS clean. Over 100 extracted samples at
-       typ the offset has σ 0.356 mV, -1.05 to +1.08 mV at 3σ.
+       typ the offset has σ 0.356 mV, -1.05 to +1.08 mV at 3σ, on Magic's
+       extraction with every finger a device. On the merged netlist that
+       every bench now simulates it has σ 0.329 mV, -0.91 to +1.06 mV.
      - ``make ota-lp-offset`` (doc/runs/ota-lp-offset.log); the offset row
        of signoff/ota_lp.toml and the chain's offset row.
    * - E4

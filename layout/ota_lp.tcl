@@ -517,6 +517,16 @@ foreach net $order {
     port make [incr index]
 }
 
+# inner nets named on their trunks, so that the extraction keeps the schematic's names
+foreach net [lsort [array names span]] {
+    if {$net in $order} continue
+    lassign $span($net) lo hi
+    set x [ongrid $trunk($net)]
+    set y [ongrid [expr {$lo - 0.2}]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c metal4
+}
+
 # write the GDS, then mark the poly resistors in it
 select top cell
 save ota_lp

@@ -127,7 +127,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/xschem |
-| `make layout` | runs layout/ota_lp.tcl and layout/mixer.tcl in Magic, into build/layout |
+| `make layout` | runs layout/ota_lp.tcl and layout/mixer.tcl in Magic, into build/layout, and writes the netlist that the benches simulate for each (build/layout/ota_lp.spice, build/layout/mixer.spice) |
 | `make signoff` | `signoff run` on the chain's configuration, every corner and the mismatch run |
 | `make headroom` | output-stage vds − vdsat of both OTAs at full scale, every corner (doc/runs/headroom.log) |
 | `make crossed` | the short benches and the drawn blocks' own benches at five corners off the sign-off grid (doc/runs/crossed.log) |
@@ -188,9 +188,23 @@ by LVS).
 ## Layout
 
 ota_lp and the mixer quad are drawn by Magic Tcl scripts, each placing the
-kit's devices and wiring them at explicit coordinates. Every bench of the
-chain simulates their extracted netlists (capacitance only). The other cells
-are schematics.
+kit's devices and wiring them at explicit coordinates. The other cells are
+schematics.
+
+Every bench simulates the drawn cells from netlists that `make layout`
+writes. The GDS is flattened (layout/flatten.py), Magic extracts it with
+capacitance only (layout/extract.tcl), and scripts/merge_extraction.tcl
+merges the fingers of each transistor into one device with their summed
+width, areas and perimeters and with ng set to the finger count, drops the
+shorted dummies and keeps every wiring capacitor. The kit draws one mismatch
+sample per instance from its total width, so the merged device matches as
+the drawn fingers do. The capacitance of each poly resistor's body, which
+Magic puts on a node of its own, is split between the resistor's ends
+(doc/notes/merged-extraction-resistor-body.md). The extracted ota_lp has 238
+transistor fingers, which become its 15 schematic devices (24 dummies
+dropped), with 1.106 of Magic's 1.107 pF. signoff's DRC and LVS still run on
+the GDS and on Magic's own extraction, and signoff checks that the merged
+netlists match the schematics.
 
 | cell | area | drawn as |
 |---|---|---|
@@ -212,10 +226,10 @@ layout` writes.
 | spice | hand-written parents: ifamp, lpf, noaquad |
 | rtl | the test-mode sequencer (doc/sequencer.md) |
 | flow | the sequencer's OpenROAD configuration, constraints and run script |
-| layout | Magic scripts of the drawn cells, the GDS resistor-mark step and the picture script |
+| layout | Magic scripts of the drawn cells, the GDS resistor-mark step, the flattening and extraction steps and the picture script |
 | benches | ngspice testbenches, with Tcl post scripts in benches/post and the record configurations |
 | model | the real-number SystemVerilog model and its case-file testbench (doc/model.md) |
-| scripts | measure.tcl (measurement code shared by the post scripts), model.tcl (the model bench's parameter extraction and comparison), model_records.tcl, typ.tcl, timestep.tcl and run_times.tcl |
+| scripts | measure.tcl (measurement code shared by the post scripts), model.tcl (the model bench's parameter extraction and comparison), model_records.tcl, typ.tcl, timestep.tcl, run_times.tcl and merge_extraction.tcl (the drawn cells' simulation netlists) |
 | signoff | the three configurations, the locked limits and the pending list |
 | tests | tests of measure.tcl and model.tcl and of the model, their cases and the planted faults |
 | doc | design review, design notes, recorded runs and the layout pictures |

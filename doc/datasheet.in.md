@@ -68,8 +68,9 @@ therefore hold its current with the pin as low as 0.22 V.
 
 The figures of this section and of Mode changes and abnormal inputs come
 from `make interface`, whose log is doc/runs/interface.log. ota_lp and the mixer are simulated from
-their extracted layouts and every other cell from its schematic, as in the
-electrical characteristics below. Corners are typ (tt, 1.20 V, 27 °C), slow
+their extracted layouts and every other cell from its schematic. That run
+used Magic's extraction with every finger a device of its own, made before
+the merged netlists of the electrical characteristics below. Corners are typ (tt, 1.20 V, 27 °C), slow
 (ss, 1.08 V, −40 °C) and fast (ff, 1.32 V, 85 °C). Each figure is at 18 dB
 in I mode with the bench's loads (1 kΩ source, 100 kΩ and 5 pF on each
 output) unless a row says otherwise. Operating points and .ac runs are taken
@@ -197,8 +198,9 @@ that the same run's benches left. Corners are typ (tt, 1.20 V,
 27 °C), slow (ss, 1.08 V, −40 °C, resistors and capacitors worst case) and
 fast (ff, 1.32 V, 85 °C, best case). Min and max are over the three corners.
 In the chain's figures ota_lp and the mixer are simulated from their
-extracted layouts (capacitance only) and every other cell from its schematic
-with estimated wire loads. The offset is the mean ± 3σ of 30 fixed-seed
+extracted layouts (capacitance only, each transistor's fingers merged into
+one device by scripts/merge_extraction.tcl) and every other cell from its
+schematic with estimated wire loads. The offset is the mean ± 3σ of 30 fixed-seed
 mismatch samples at typ.
 
 | parameter | min | typ | max | limit | unit | source |
@@ -265,7 +267,8 @@ parameters that the same bench took from block simulations at typ.
 
 The figures below come from `make interface` (benches interface_modes and
 interface_abnormal, doc/runs/interface.log), with ota_lp and the mixer
-extracted and every other cell from its schematic.
+extracted (every finger a device of its own) and every other cell from its
+schematic.
 
 The lowpass alone sets how long the pins take to follow a change. The IF
 side (ota_if, the mixer and the LO driver) settles within a cycle or two of
