@@ -4,12 +4,14 @@
 .param rampfrom=1 tramp=1n stepamp=20m tstep=5u
 .param next1=0 next0=0 tcode=1
 
-* largest transient time step, and the transient's own tolerance; both
-* hold the figure within a tenth of its margin (make timestep)
+* largest transient time step, and the transient's own tolerances; each
+* holds the figure within a tenth of its margin (make timestep)
 .param max_step=10n
 .param reltol_run=1e-3
+.param trtol_run=14
 .csparam max_step={max_step}
 .csparam reltol_run={reltol_run}
+.csparam trtol_run={trtol_run}
 
 * lowpass started near its 20 mV average, with the summing nodes at the
 * common mode so each capacitor holds the right charge; 5 us before the
@@ -47,7 +49,7 @@ alterparam start_midp = $&start_midp
 alterparam start_midn = $&start_midn
 alterparam phi=$phase
 reset
-option reltol=$&reltol_run
+option reltol=$&reltol_run trtol=$&trtol_run
 tran 10n 156u 0 $&max_step
 let vout = v(outp) - v(outn)
 let vmix = v(xdut.mxp) - v(xdut.mxn)

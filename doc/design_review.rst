@@ -8,7 +8,8 @@ reading of the plan added cases R1 to R3 after the first cut was built, and a
 reading of the first chain's netlists and runs added C1 to C5 before the core
 was drawn. A reading of the signed-off first release, as netlists, layouts,
 benches, logic and documents, with simulations at and away from the sign-off
-corners, added E1 to E16.
+corners, added E1 to E16. A reading of the second release found S1 to S8, of
+which S5, the cost of CI, is entered here.
 
 .. list-table::
    :header-rows: 1
@@ -364,3 +365,21 @@ corners, added E1 to E16.
        of its subcircuit in order and with its direction.
      - tests/symbol_test.tcl, which netlists a schematic that places the
        symbol and compares the port order.
+   * - S5
+     - CI's run-time table summed to 222 and 326 CPU-minutes on two 8-core
+       machines, 111 to 163 minutes of simulation on 2 cores against CI's
+       120. The extracted ota_lp had 238 transistors, one for each finger
+       and dummy, against 15 in its schematic, and device evaluation is 90 %
+       of a chain run.
+     - serious
+     - The drawn cells are simulated from Magic's extraction with each
+       transistor's fingers merged into one device of summed width, areas
+       and perimeters (ng the finger count) and the shorted dummies
+       dropped, 470 to 243 transistors in the chain, with the resistor
+       bodies' capacitance split to their ends. The settling decks run at
+       trtol 14, which moves their figure by less than a tenth of its
+       margin. iref has 1 pF in the fixture, without which an offset sample
+       stopped on its time step.
+     - CI's run-time table (scripts/run_times.tcl); tests/merge_test.tcl;
+       ``make timestep`` for settling and settling_45
+       (doc/runs/timestep-trtol.log); doc/runs/ota-lp-offset.log.

@@ -145,7 +145,8 @@ if {$config eq "" || $limits eq "" || [llength $benches] == 0} {
     exit 2
 }
 
-set rows [read_rows $limits]
+# the project's own rows sit in the configuration, the locked ones in the limits file
+set rows [dict merge [read_rows $limits] [read_rows $config]]
 set tight [config_reltol $config]
 set report {}
 set status 0
@@ -172,6 +173,10 @@ foreach bench $benches {
     if {$loose ne ""} {
         lappend checks tight [list --at reltol_run=$tight] "reltol $loose"
     }
+    set truncation [deck_param $deck trtol_run]
+    if {$truncation ne ""} {
+        lappend checks trtol7 [list --at trtol_run=7] "trtol $truncation"
+    }
     lassign [run_bench $config $bench $name build/timestep/$bench {}] values seconds
     foreach {suffix arguments what} $checks {
         lassign [run_bench $config $bench $name build/timestep/${bench}_$suffix $arguments] others seconds_other
@@ -192,8 +197,9 @@ foreach bench $benches {
 }
 
 puts ""
-puts "check at typ: figure as built, with the step halved (half) and with the"
-puts "configuration's reltol $tight where the deck sets its own (tight)"
+puts "check at typ: figure as built, with the step halved (half), with the"
+puts "configuration's reltol $tight where the deck sets its own (tight) and with"
+puts "ngspice's default trtol of 7 where the deck sets its own (trtol7)"
 puts [format "%-11s %-11s %-12s %-6s %11s %11s %10s %10s  %-6s %7s %7s" \
     bench row built_with check built other move tenth verdict built_s other_s]
 puts [join $report \n]
