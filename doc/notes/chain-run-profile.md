@@ -75,3 +75,24 @@ each against 43 s for one alone, so short runs lose nothing when eight share
 the machine. The long runs were not timed that way: in CI the settling runs
 took 869 to 1222 s, against 747 s for settling at slow with three other runs
 beside it.
+
+## Merged extraction and trtol
+
+Magic's extraction makes a device of every finger and dummy: the drawn
+ota_lp had 238 transistors against 15 in its schematic, the mixer 12
+against 8, and the chain 470 in all. `make layout` now writes each drawn
+cell's netlist with the fingers of every transistor merged into one device
+(summed width, areas and perimeters, ng the finger count) and the shorted
+dummies dropped, which leaves 243 transistors in the chain. One offset
+sample at typ ran in 35.5 s against 69.7 s with Magic's netlist of every
+finger (ngspice by hand on the deck that signoff wrote, both runs at once on
+the 8-core machine).
+
+The settling decks then still took 529 to 682 s a run in CI. Their time
+points crowd at the LO edges, where the truncation-error test sets the step,
+so the settling decks set trtol 14 for their transient in place of
+ngspice's 7. At fast, with two runs at once, settling took 350 s against
+535 s, and read 0.079545 % against 0.079509 %. At slow it read 0.230672 %
+and settling_45 0.234489 % against 0.2308 % and 0.2470 % at trtol 7 in CI
+of dade597. At typ `make timestep`'s check of settling and settling_45 is
+in doc/runs/timestep-trtol.log.
