@@ -223,7 +223,7 @@ proc measure::compression {points} {
 }
 
 # Loop gain T(f) with T > 0 at low frequency: the margin is 180 degrees plus
-# the unwrapped phase where |T| first falls through 1.
+# the unwrapped phase where |T| first falls through 1, taken within ±180.
 proc measure::phase_margin {rows} {
     set pi [expr {acos(-1.0)}]
     if {[llength $rows] < 2} {
@@ -277,6 +277,11 @@ proc measure::phase_margin {rows} {
             set l1 [lindex $logf $k]
             set crossover [expr {pow(10.0, $l0 + $share * ($l1 - $l0))}]
             set margin [expr {180.0 + $p0 + $share * ($p1 - $p0)}]
+
+            # a loop whose phase rises through +180 deg before the crossover
+            # (a right-half-plane pair in the broken loop) unwraps a full
+            # turn up; the margin is the angle to -1, within +-180 deg
+            set margin [expr {$margin - 360.0 * round($margin / 360.0)}]
             return [dict create margin_deg $margin crossover_hz $crossover]
         }
     }

@@ -120,6 +120,37 @@ set margin_low [dict get [measure::phase_margin [two_pole 1000.0 1e4 2e6]] margi
 check margin_second_pole {[near $margin_low [two_pole_margin 1000.0 1e4 2e6] 0.5] && $margin_low < $margin - 20.0}
 set crossover [dict get [measure::phase_margin [two_pole 1000.0 1e4 1e9]] crossover_hz]
 check margin_crossover {[near [expr {$crossover / 1e7}] 1.0 0.02]}
+# a right-half-plane pair at 45 kHz (Q 3), a zero at 60 kHz and two poles at
+# 10 MHz: the phase rises through +180 deg, and the crossover near 2 MHz lies
+# -114.3 deg round, a margin of 65.7 deg (425.7 deg unwrapped from DC)
+proc rising_loop {f} {
+    set w [expr {$f / 45e3}]
+    set re 60.0
+    set im 0.0
+    foreach {a b sign} [list [expr {1.0 - $w * $w}] [expr {-$w / 3.0}] -1 1.0 [expr {$f / 60e3}] 1 \
+        1.0 [expr {$f / 1e7}] -1 1.0 [expr {$f / 1e7}] -1] {
+        if {$sign > 0} {
+            set next_re [expr {$re * $a - $im * $b}]
+            set next_im [expr {$re * $b + $im * $a}]
+        } else {
+            set magnitude [expr {$a * $a + $b * $b}]
+            set next_re [expr {($re * $a + $im * $b) / $magnitude}]
+            set next_im [expr {($im * $a - $re * $b) / $magnitude}]
+        }
+        set re $next_re
+        set im $next_im
+    }
+    return [list $re $im]
+}
+set rows {}
+for {set k 0} {$k <= 400} {incr k} {
+    set f [expr {pow(10.0, 2.0 + $k * 0.02)}]
+    lappend rows [list $f {*}[rising_loop $f]]
+}
+set rising [measure::phase_margin $rows]
+check margin_rising_pair {[near [dict get $rising margin_deg] 65.7 1.0]}
+check margin_rising_crossover {[near [expr {[dict get $rising crossover_hz] / 1.95e6}] 1.0 0.03]}
+
 set inverted {}
 foreach row [two_pole 1000.0 1e4 1e7] {
     lassign $row f re im

@@ -18,3 +18,7 @@ and a tester lead give. Sample 13 then ran, and read -0.0792256 mV with
 1 pF and -0.0792256 mV with 10 pF (ngspice by hand on the deck that signoff
 wrote, mismatch sample 13 at typ). The offset read with the input shorted
 moved by less than 0.0001 mV.
+
+The capacitor also shortens the start-up figure at typ from 0.214 to
+0.134 us, by hand on the startup deck of CI of 445b405 with and without it,
+against the row's 20 us.
