@@ -96,3 +96,7 @@ ngspice's 7. At fast, with two runs at once, settling took 350 s against
 and settling_45 0.234489 % against 0.2308 % and 0.2470 % at trtol 7 in CI
 of dade597. At typ `make timestep`'s check of settling and settling_45 is
 in doc/runs/timestep-trtol.log.
+
+CI of c391b34, with both changes, took 22 minutes on the 8-core machine and
+its run-time table summed to 151 CPU-minutes, against 47 minutes and 326
+CPU-minutes for aa80ea2. The longest run was settling at slow, 490 s.
