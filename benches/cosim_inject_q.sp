@@ -7,10 +7,11 @@ noaquad cosim_inject_q: the sequencer, started at the Q injection, drives the ch
 
 * the injection window of benches/sequencer_tb.sv
 .param window_low_mv=125 window_high_mv=185
-* gear stopped on an lo_q edge at slow, and the trapezoidal rule on node iref
-* at typ until it had some capacitance (doc/notes/cosim-inject-time-step.md)
-.param trapezoidal=1
-.param iref_cap=1p
+* gear and the trapezoidal rule have each stopped on an LO edge here with
+* 1 pF on iref; with a tester lead's 10 pF gear runs at every corner
+* (doc/notes/cosim-inject-time-step.md)
+.param trapezoidal=0
+.param iref_cap=10p
 ciref iref 0 {iref_cap}
 .include $ROOT/benches/sequencer_cosim.spice
 .end

@@ -232,7 +232,8 @@ proc merge::netlist {extracted ext schematic} {
         dict set size ng [expr {[dict exists $params ng] ? int([value [dict get $params ng]]) : 1}]
         if {![dict exists $groups $key]} {
             lappend order $key
-            dict set groups $key [dict create name $name drain $drain source $source \
+            lassign [lindex $key 4] first second
+            dict set groups $key [dict create drain $first source $second \
                 w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0 ng 0]
         }
         set group [dict get $groups $key]
@@ -248,29 +249,43 @@ proc merge::netlist {extracted ext schematic} {
         dict set groups $key $group
     }
 
+    # Magic's order and names change from one extraction to the next, and
+    # the kit draws mismatch by instance order, so every list is sorted and
+    # renamed to give the same netlist each time
     set text "* $cell, Magic's extraction with its fingers merged by scripts/merge_extraction.tcl\n"
     append text "* $fingers fingers into [llength $order] transistors, $dummies shorted dummies dropped\n"
     append text ".subckt $cell [join $ports]\n"
-    foreach key $order {
+    set index 0
+    foreach key [lsort $order] {
         lassign $key model length gate bulk
         set group [dict get $groups $key]
-        append text [format "%s %s %s %s %s %s w=%.6g l=%.6g ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g\n" \
-            [dict get $group name] [dict get $group drain] $gate [dict get $group source] $bulk $model \
+        append text [format "XM%d %s %s %s %s %s w=%.6g l=%.6g ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g\n" \
+            [incr index] [dict get $group drain] $gate [dict get $group source] $bulk $model \
             [dict get $group w] $length [dict get $group ng] \
             [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
     }
+    set lines {}
     foreach device $others {
         lassign $device name model nodes params
-        set words [list $name {*}$nodes $model]
-        dict for {key number} $params {
-            lappend words $key=$number
+        set words [list {*}$nodes $model]
+        foreach key [lsort [dict keys $params]] {
+            lappend words $key=[dict get $params $key]
         }
-        append text [join $words] \n
+        lappend lines [join $words]
     }
     set index 0
+    foreach line [lsort $lines] {
+        append text "XD[incr index] $line\n"
+    }
+    set lines {}
     dict for {pair farads} $shares {
         lassign $pair a b
-        append text [format "C%d %s %s %.6g\n" [incr index] [dict get $rename $a] [dict get $rename $b] $farads]
+        lappend lines [list [dict get $rename $a] [dict get $rename $b] $farads]
+    }
+    set index 0
+    foreach line [lsort $lines] {
+        lassign $line a b farads
+        append text [format "C%d %s %s %.6g\n" [incr index] $a $b $farads]
     }
     append text ".ends $cell\n"
     return [list $text $fingers [llength $order] $dummies [dict size $shares]]

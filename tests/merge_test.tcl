@@ -60,13 +60,21 @@ check source_alone {$source ne "" && [parameter $source ng] == 1 && [near [param
 check dummy_dropped {[device $text {vdd vdd vdd vdd}] eq ""}
 
 # the resistor kept, its body's capacitance moved half to each end
-check resistor_kept {[string match "*\nX5 out a_0_100_ vss rhigh l=75u w=0.5u\n*" $text]}
+check resistor_kept {[string match "*\nXD1 out a_0_100_ vss rhigh l=75u w=0.5u\n*" $text]}
 check no_body_node {[string first a_0_200 $text] < 0}
 check capacitor_count {$capacitors == 4}
 check body_to_ground_out {[near [capacitance $text out vss] 101e-15 1e-20]}
 check body_to_ground_far {[near [capacitance $text a_0_100_ vss] 1e-15 1e-20]}
 check body_to_end {[near [capacitance $text a_0_100_ out] 0.5e-15 1e-20]}
 check wiring_kept {[near [capacitance $text in tail] 3e-15 1e-20]}
+
+# the same netlist whatever Magic's order and names
+set shuffled [string map {"X4 tail bias" "X9 tail bias" "C3 in tail 3e-15\n" ""} $extracted]
+set shuffled [string map {"X0 out in tail" "C3 in tail 3e-15\nX7 tail in out" "as=2p ps=6u w=5u l=1u\nX1 " "as=2p ps=6u w=5u l=1u\nX8 "} $shuffled]
+set shuffled [string map {"ad=1p pd=4u as=2p ps=6u w=5u l=1u\nX8" "ad=2p pd=6u as=1p ps=4u w=5u l=1u\nX8"} $shuffled]
+lassign [merge::netlist $shuffled $ext $schematic] reordered
+check order_changed {$shuffled ne $extracted}
+check same_netlist {$reordered eq $text}
 
 # inputs that must stop the merge
 fails unparsed_line {merge::netlist [string map {"C3 in tail 3e-15" "R1 in tail 1k"} $extracted] $ext $schematic} {*unparsed line*}

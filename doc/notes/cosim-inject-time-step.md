@@ -30,3 +30,24 @@ capacitor sits in this deck only, so the other three co-simulations are
 unchanged. The readings with and without it differ by 0.02 mV at typ and
 0.01 mV at slow, where both ran. A later change of the netlist may meet
 another such edge.
+
+With the drawn cells' merged extractions the trapezoidal rule with 1 pF
+stopped again at typ, at 36.75 us in CI of 69c7d98 and at 124.75 us on the
+sorted netlist (doc/notes/merged-netlist-order.md), each on an lo_i edge.
+On the sorted netlist (the first row from `signoff sim` at every corner, the
+others by hand on the decks that it wrote):
+
+| integration, iref to ground | typ | slow | fast |
+|---|---|---|---|
+| trapezoidal, 1 pF | stopped at 124.75 us | 166.65 mV | 142.91 mV |
+| trapezoidal, 1 pF, reltol 1e-3 | stopped | | |
+| trapezoidal with xmu 0.4, 1 pF | stopped | | |
+| trapezoidal, 1 pF, 50 ns largest step | 155.75 mV | 166.60 mV | 142.86 mV |
+| trapezoidal, 10 pF | 155.80 mV | 166.64 mV | 142.91 mV |
+| gear, 1 pF | 155.75 mV | 166.84 mV | 142.84 mV |
+| gear, 10 pF | 155.75 mV | 166.84 mV | 142.84 mV |
+
+Fix: the deck integrates by gear with 10 pF from iref to ground, a tester
+lead's capacitance, the pairing that ran at every corner with both
+measures against the stiff node. The readings move by at most 0.2 mV
+against the 125 to 185 mV window.
