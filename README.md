@@ -196,7 +196,8 @@ writes. The GDS is flattened (layout/flatten.py), Magic extracts it with
 capacitance only (layout/extract.tcl), and scripts/merge_extraction.tcl
 merges the fingers of each transistor into one device with their summed
 width, areas and perimeters and with ng set to the finger count, drops the
-shorted dummies and keeps every wiring capacitor. The kit draws one mismatch
+shorted dummies and keeps every wiring capacitor. It writes every list in a
+sorted order, so each build gives the same netlist. The kit draws one mismatch
 sample per instance from its total width, so the merged device matches as
 the drawn fingers do. The capacitance of each poly resistor's body, which
 Magic puts on a node of its own, is split between the resistor's ends
