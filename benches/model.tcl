@@ -98,9 +98,19 @@ while {$running > 0 || [llength $queue] > 0} {
     start_next
 }
 
-# ngspice may end normally after an error, so its log is read too
+# ngspice may end normally after an error, so its log is read too. A gmin
+# stepping that failed is passed over only where every operating point that
+# started one ended with a completed stepping (true gmin or source), since
+# that point is a converged DC solution and not a transient fallback.
 foreach name {model_blocks model_chain_i model_chain_q} {
-    foreach line [split [read_file $name.log] \n] {
+    set text [read_file $name.log]
+    set started [regexp -all {Starting dynamic gmin stepping} $text]
+    set converged [regexp -all {(Dynamic gmin|True gmin|Source) stepping completed} $text]
+    set rescued [expr {$converged == $started}]
+    foreach line [split $text \n] {
+        if {$rescued && [regexp {gmin stepping failed} $line]} {
+            continue
+        }
         if {[regexp -nocase {error|failed|timestep too small|singular matrix|no convergence} $line]} {
             lappend failures "$name: $line"
             break
