@@ -251,7 +251,7 @@ which S5, the cost of CI, is entered here.
        dummies, redrawn, DRC and LVS clean. Over 100 extracted samples at
        typ the offset has σ 0.356 mV, -1.05 to +1.08 mV at 3σ, on Magic's
        extraction with every finger a device. On the merged netlist that
-       every bench now simulates it has σ 0.329 mV, -0.91 to +1.06 mV.
+       every bench now simulates it has σ 0.331 mV, -1.03 to +0.96 mV.
      - ``make ota-lp-offset`` (doc/runs/ota-lp-offset.log); the offset row
        of signoff/ota_lp.toml and the chain's offset row.
    * - E4
@@ -376,7 +376,8 @@ which S5, the cost of CI, is entered here.
        transistor's fingers merged into one device of summed width, areas
        and perimeters (ng the finger count) and the shorted dummies
        dropped, 470 to 243 transistors in the chain, with the resistor
-       bodies' capacitance split to their ends. The settling decks run at
+       bodies' capacitance split to their ends, and every list sorted so
+       that each build gives the same netlist. The settling decks run at
        trtol 14, which moves their figure by less than a tenth of its
        margin. iref has 1 pF in the fixture, without which an offset sample
        stopped on its time step.

@@ -100,3 +100,7 @@ in doc/runs/timestep-trtol.log.
 CI of c391b34, with both changes, took 22 minutes on the 8-core machine and
 its run-time table summed to 151 CPU-minutes, against 47 minutes and 326
 CPU-minutes for aa80ea2. The longest run was settling at slow, 490 s.
+
+CI of f785f27, with the merged netlists written in a sorted order
+(doc/notes/merged-netlist-order.md), took 21 minutes and its table summed
+to 149 CPU-minutes, the longest run settling at slow, 503 s.
