@@ -46,7 +46,8 @@ build/layout/%.spice: build/layout/%.gds build/xschem/%.spice layout/flatten.py 
 	$(PYTHON_EXE) layout/flatten.py $< build/layout/$*.extract/flat.gds
 	cd build/layout/$*.extract && CELL=$* FLAT_GDS=flat.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/extract.tcl < /dev/null > $(CURDIR)/build/layout/$*.extract.log 2>&1
-	@test -s build/layout/$*.extract/$*.ext.spice || { cat build/layout/$*.extract.log; echo "no extraction of $*"; exit 1; }
+	@if grep -q 'Error' build/layout/$*.extract.log || ! test -s build/layout/$*.extract/$*.ext.spice; then \
+	  cat build/layout/$*.extract.log; rm -rf build/layout/$*.extract; echo "no extraction of $*"; exit 1; fi
 	tclsh scripts/merge_extraction.tcl build/layout/$*.extract/$*.ext.spice build/layout/$*.extract/$*.ext \
 	  build/xschem/$*.spice $@
 

@@ -3,7 +3,10 @@ source [file join [file dirname [info script]] harness.tcl]
 
 set cases [file join [file dirname [info script]] cases merge]
 set extracted [merge::read [file join $cases cell.ext.spice]]
-set ext [merge::read [file join $cases cell.ext]]
+# the two device lines of Magic's .ext format that the merge reads
+set ext {device msubckt sg13_lv_pmos 0 0 1 1 w=1000 l=200 "vdd" "in" 200 0 "out" 1000 0 "tail" 1000 0
+device rsubckt rhigh 0 200 1 201 w=100 l=15000 "vss" "a_0_200#" 0 0 "out" 100 8600,372 "a_0_100#" 100 8600,372
+}
 set schematic [merge::read [file join $cases cell.sch.spice]]
 
 # the device line of the merged netlist whose terminals are given
@@ -91,12 +94,16 @@ fails missing_file {merge::read [file join $cases absent.spice]} {*no such file*
 # the command leaves no netlist behind when it fails
 set out [file join [pwd] build merge_test out.spice]
 file mkdir [file dirname $out]
+set extfile [file join [file dirname $out] cell.ext]
+set channel [open $extfile w]
+puts -nonewline $channel $ext
+close $channel
 file delete -force $out
 set script [file join [file dirname [info script]] .. scripts merge_extraction.tcl]
-set status [catch {exec tclsh $script [file join $cases absent.spice] [file join $cases cell.ext] \
+set status [catch {exec tclsh $script [file join $cases absent.spice] $extfile \
     [file join $cases cell.sch.spice] $out 2>@1} message]
 check command_fails {$status != 0 && ![file exists $out]}
-set status [catch {exec tclsh $script [file join $cases cell.ext.spice] [file join $cases cell.ext] \
+set status [catch {exec tclsh $script [file join $cases cell.ext.spice] $extfile \
     [file join $cases cell.sch.spice] $out} message]
 check command_writes {$status == 0 && [file exists $out] && [string match "*2 transistors*" $message]}
 
