@@ -143,7 +143,8 @@ part's own offset read has been subtracted, every other reading as it is.
 | I and Q injection | +125 mV to +185 mV | the transistor chain's reading over corners and mismatch, with margin (below); positive, the sign of two inverting stages |
 
 The injection reading follows the rppd sheet resistance of the test cell's
-reference. The test_inject bench reads 154.2 mV at typ, 168.1 mV at slow
+reference. It is proportional to iref, so the injection window holds with
+iref at 10 uA. The test_inject bench reads 154.2 mV at typ, 168.1 mV at slow
 (+9%) and 140.2 mV at fast (−9%), and over 8 mismatch samples at typ 150.6
 to 154.8 mV with σ 1.56 mV, 1.0% of the reading (`signoff sim
 signoff/noaquad.toml test_inject --corner typ --samples 8 -j 2`, schematic
