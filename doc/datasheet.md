@@ -176,7 +176,7 @@ slow and fast figures are recorded by `make interface`.
 |---|---|
 | supply | 1.08 to 1.32 V |
 | temperature | −40 to 85 °C |
-| reference current | 10 uA drawn out of iref by an external sink, 8 to 12 uA tested, 10 uA for the test mode's injection window |
+| reference current | 10 uA drawn out of iref by an external sink (the test mode's injection window holds at 10 uA), 8 to 12 uA tested |
 | IF source | 1 kΩ per side, common mode 0.35 V |
 | LO | 1 MHz, rail to rail, 2 ns edges, through 100 Ω |
 | output load | 100 kΩ and 5 pF on each output |
@@ -516,9 +516,11 @@ The offset window is the 3 mV input-referred limit times (2/π)·8, and the
 ±40 mV windows are a quarter of the 160 mV that a held LO or a full injection
 reads. The injection reading is proportional to iref, so the injection
 window holds with iref at 10 uA. The injection window follows the reference's
-rppd: the chain reads 154.2 mV at typ, 168.1 mV at slow and 140.2 mV at fast
-(test_inject, no mismatch), with σ 1.56 mV over 8 mismatch samples at typ. Each edge is the
-extreme corner less or plus 4σ and 5 % of the reading, rounded out. The settle count is ceil(CLOCK_HZ × SETTLE_US / 10⁶) clocks. With the
+rppd. It was set at commit 1213318 from test_inject readings over corners
+and mismatch (doc/sequencer.md), and the test mode table above gives the
+readings of this datasheet's run.
+
+The settle count is ceil(CLOCK_HZ × SETTLE_US / 10⁶) clocks. With the
 defaults (CLOCK_HZ = 1 MHz, SETTLE_US = 200) each step lasts 201 clocks and
 the sequence 1.206 ms. SETTLE_US may not be set below 180 us, seven lowpass
 time constants at slow. The sample rises one settle count after a step's

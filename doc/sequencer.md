@@ -144,11 +144,11 @@ part's own offset read has been subtracted, every other reading as it is.
 
 The injection reading follows the rppd sheet resistance of the test cell's
 reference. It is proportional to iref, so the injection window holds with
-iref at 10 uA. The test_inject bench reads 154.2 mV at typ, 168.1 mV at slow
-(+9%) and 140.2 mV at fast (−9%), and over 8 mismatch samples at typ 150.6
-to 154.8 mV with σ 1.56 mV, 1.0% of the reading (`signoff sim
-signoff/noaquad.toml test_inject --corner typ --samples 8 -j 2`, schematic
-with the extracted ota_lp and mixer). Each edge of the window is the extreme
+iref at 10 uA. The window was set at commit 1213318 from test_inject
+readings of 154.2 mV at typ, 168.1 mV at slow (+9%) and 140.2 mV at fast
+(−9%), and over 8 mismatch samples at typ 150.6 to 154.8 mV with σ 1.56 mV,
+1.0% of the reading (`signoff sim signoff/noaquad.toml test_inject --corner
+typ --samples 8 -j 2`, schematic with the extracted ota_lp and mixer). Each edge of the window is the extreme
 corner widened by 4σ at that corner's reading and by a further 5% of it for
 changes still being made to ota_lp, ota_if, bias, testmode and ifgain:
 140.2 − 5.6 − 7.0 = 127.6 mV and 168.1 + 6.7 + 8.4 = 183.2 mV, rounded out
